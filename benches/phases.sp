@@ -1,0 +1,428 @@
+phases: clock phases, counter, windows, comparator, DAC plates and excitation
+.include spice/clkgen.sp
+.include spice/comp.sp
+.include spice/dac.sp
+.include spice/exc.sp
+
+* supplies
+Vsup vdd_src 0 {vdd}
+Rvdd vdd_src vdd 1
+Vref vref_src 0 {vref}
+Rref vref_src vref 10
+Cref vref 0 100p
+
+* clock and reset
+Vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 194.3125n 390.625n)
+Rclk clk_src clk 50
+Vrst rst_n 0 pwl(0 0 703.594n 0 704.594n {vdd})
+
+* comparator input, sign per cycle + - - + + + - + - - + - + -
+* Cycles 11 and 12 are 200 mV, so that a fast decision races the DAC register.
+Vinp inp_src 0 pwl(0n {vcm+1m} 312.969n {vcm+1m} 313.969n {vcm-1m} 1094.22n {vcm-1m} 1095.22n {vcm+1m}
++ 2266.09n {vcm+1m} 2267.09n {vcm-1m} 2656.72n {vcm-1m} 2657.72n {vcm+1m} 3047.34n {vcm+1m} 3048.34n {vcm-1m}
++ 3828.59n {vcm-1m} 3829.59n {vcm+1m} 4219.22n {vcm+1m} 4220.22n {vcm-100m} 4609.84n {vcm-100m} 4610.84n {vcm+100m}
++ 5000.47n {vcm+100m} 5001.47n {vcm-1m})
+Vinn inn_src 0 pwl(0n {vcm-1m} 312.969n {vcm-1m} 313.969n {vcm+1m} 1094.22n {vcm+1m} 1095.22n {vcm-1m}
++ 2266.09n {vcm-1m} 2267.09n {vcm+1m} 2656.72n {vcm+1m} 2657.72n {vcm-1m} 3047.34n {vcm-1m} 3048.34n {vcm+1m}
++ 3828.59n {vcm+1m} 3829.59n {vcm-1m} 4219.22n {vcm-1m} 4220.22n {vcm+100m} 4609.84n {vcm+100m} 4610.84n {vcm-100m}
++ 5000.47n {vcm-100m} 5001.47n {vcm+1m})
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
+Cinp inp 0 3p
+Cinn inn 0 3p
+
+* blocks
+x1 clk rst_n p1 p1_n p2 p2_n drv w0 w0_n w1 w1_n w2 w2_n w3 w3_n
++ sa sa_n sb sb_n da da_n db db_n rst exl cph1 cph0 vdd 0 clkgen
+x2 inp inn p1 dec vdd 0 comp
+x3 dec p1 drv rst_n d1p d1n d2p d2n bs vdd 0 vref dac
+x4 exl excp excn vdd 0 vref exc
+
+* phase and control loads
+Cp1 p1 0 0.3p
+Cp1n p1_n 0 0.3p
+Cp2 p2 0 0.3p
+Cp2n p2_n 0 0.3p
+Cw0 w0 0 0.15p
+Cw0n w0_n 0 0.15p
+Cw1 w1 0 0.15p
+Cw1n w1_n 0 0.15p
+Cw2 w2 0 0.15p
+Cw2n w2_n 0 0.15p
+Cw3 w3 0 0.15p
+Cw3n w3_n 0 0.15p
+Csa sa 0 0.15p
+Csan sa_n 0 0.15p
+Csb sb 0 0.15p
+Csbn sb_n 0 0.15p
+Cda da 0 0.15p
+Cdan da_n 0 0.15p
+Cdb db 0 0.15p
+Cdbn db_n 0 0.15p
+Crst rst 0 0.15p
+Cexl exl 0 0.1p
+Ccph1 cph1 0 50f
+Ccph0 cph0 0 50f
+Cbs bs 0 50f
+
+* DAC plates, two 250 fF capacitors each
+Cd1p d1p 0 0.5p
+Cd1n d1n 0 0.5p
+Cd2p d2p 0 0.5p
+Cd2n d2n 0 0.5p
+
+* sensor, 2 kOhm then the bridge arms and 0.3 pF to ground
+Rsp excp sen_p 2k
+Csp sen_p 0 1p
+Cspg sen_p 0 0.3p
+Rsn excn sen_n 2k
+Csn sen_n 0 1p
+Csng sen_n 0 0.3p
+
+.control
+save v(clk) v(p1) v(p2) v(x1.q1) v(exl) v(cph1) v(cph0)
+save v(w0) v(w0_n) v(w1) v(w1_n) v(w2) v(w2_n) v(w3) v(w3_n)
+save v(sa) v(sa_n) v(sb) v(sb_n) v(da) v(da_n) v(db) v(db_n)
+save v(dec) v(bs) v(d1p) v(d1n) v(d2p) v(d2n) v(excp) v(excn) v(sen_p) v(sen_n)
+save v(vdd_src) v(vref_src) i(vsup) i(vref)
+tran 2n 5.48875u
+
+* levels and timing
+let half = 0.5*v(vdd_src)[0]
+let high = 0.9*v(vdd_src)[0]
+let low = 0.1*v(vdd_src)[0]
+let plate_high = 0.9*v(vref_src)[0]
+let plate_low = 0.1*v(vref_src)[0]
+let period = 390.625e-9
+let start = 20e-9
+let release = 704.094e-9
+let unset = -1e9
+compose positive values 1 0 0 1 1 1 0 1 0 0 1 0 1 0
+compose q0_of values 0 1 1 0
+compose q1_of values 0 0 1 1
+compose parity_of values 0 1 0 1
+compose cph1_of values 1 0 0 1
+compose cph0_of values 1 0 1 0
+let errors = 0
+let checks = 0
+let broken = 0
+
+* phase edges, cycles 1 to 13
+* Cycle k starts with the CLK rise at start + k*period. Its P2 ends in cycle k+1.
+let p1_rise = vector(14)
+let p1_fall = vector(14)
+let p2_rise = vector(14)
+let p2_fall = vector(14)
+let k = 1
+while k le 13
+  let t_clk = start + k*period
+  let t_half = t_clk + period/2
+  let ta = unset
+  let tb = unset
+  let tc = unset
+  let td = unset
+  meas tran ta when v(p1)=$&half rise=1 td=$&t_clk > /dev/null
+  meas tran tb when v(p1)=$&half fall=1 td=$&t_clk > /dev/null
+  meas tran tc when v(p2)=$&half rise=1 td=$&t_clk > /dev/null
+  meas tran td when v(p2)=$&half fall=1 td=$&t_clk > /dev/null
+  if (ta eq unset) | (tb eq unset) | (tc eq unset) | (td eq unset)
+    let broken = broken + 1
+  end
+  let p1_rise[k] = ta
+  let p1_fall[k] = tb
+  let p2_rise[k] = tc
+  let p2_fall[k] = td
+  let checks = checks + 1
+  if (td le t_clk) | (ta le td) | (ta ge t_clk + 12e-9) | (tb le t_half) | (tc le tb) | (tc ge t_half + 12e-9)
+    echo "phases: P1 and P2 edges out of order in cycle $&k"
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+
+* widths and gaps, cycles 2 to 12
+let p1_width = 1
+let p2_width = 1
+let gap = 1
+let gap_max = 0
+let k = 2
+while k le 12
+  let k_next = k + 1
+  let w = p1_fall[k] - p1_rise[k]
+  let p1_width = (w lt p1_width) ? w : p1_width
+  let w = p2_fall[k_next] - p2_rise[k]
+  let p2_width = (w lt p2_width) ? w : p2_width
+  let g = p2_rise[k] - p1_fall[k]
+  let gap = (g lt gap) ? g : gap
+  let gap_max = (g gt gap_max) ? g : gap_max
+  let g = p1_rise[k_next] - p2_fall[k_next]
+  let gap = (g lt gap) ? g : gap
+  let gap_max = (g gt gap_max) ? g : gap_max
+  let k = k + 1
+end
+
+* counter state and CPH, cycles 2 to 13
+* The state is read 50 ns into P1, CPH at the CLK rise.
+let k = 2
+while k le 13
+  let state = (k - 2) % 4
+  let t_state = p1_rise[k] + 50e-9
+  let t_clk = start + k*period
+  let q0 = unset
+  let q1 = unset
+  let c1 = unset
+  let c0 = unset
+  meas tran q0 find v(exl) at=$&t_state > /dev/null
+  meas tran q1 find v(x1.q1) at=$&t_state > /dev/null
+  meas tran c1 find v(cph1) at=$&t_clk > /dev/null
+  meas tran c0 find v(cph0) at=$&t_clk > /dev/null
+  if (q0 eq unset) | (q1 eq unset) | (c1 eq unset) | (c0 eq unset)
+    let broken = broken + 1
+  end
+  let checks = checks + 2
+  if ((q0 gt low) & (q0 lt high)) | ((q1 gt low) & (q1 lt high)) | ((q0 gt half) ne q0_of[state]) | ((q1 gt half) ne q1_of[state])
+    echo "phases: counter state wrong in cycle $&k"
+    let errors = errors + 1
+  end
+  if ((c1 gt low) & (c1 lt high)) | ((c0 gt low) & (c0 lt high)) | ((c1 gt half) ne cph1_of[state]) | ((c0 gt half) ne cph0_of[state])
+    echo "phases: CPH wrong in cycle $&k"
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+
+* EXL and windows, from the P2 rise of cycle k to the P1 fall of cycle k+1
+* That stretch has the state of cycle k+1. In cycle 1 it starts just after
+* the reset is released. The new window may take 3 ns to open.
+let k = 1
+while k le 12
+  let k_next = k + 1
+  let state = (k - 1) % 4
+  let from = (k eq 1) ? release + 5e-9 : p2_rise[k]
+  let open = from + 3e-9
+  let to = p1_fall[k_next]
+  let i = -1
+  foreach name exl w0 w1 w2 w3 w0_n w1_n w2_n w3_n
+    let vmin = unset
+    let vmax = unset
+    let vmax_open = unset
+    meas tran vmin min v($name) from=$&open to=$&to > /dev/null
+    meas tran vmax max v($name) from=$&from to=$&to > /dev/null
+    meas tran vmax_open max v($name) from=$&open to=$&to > /dev/null
+    if (vmin eq unset) | (vmax eq unset) | (vmax_open eq unset)
+      let broken = broken + 1
+    end
+    let own = ((i ge 0) & (i le 3) & (i eq state)) | ((i ge 4) & ((i - 4) eq state))
+    let want = q0_of[state]
+    if (i ge 0) & (i le 3)
+      let want = own
+    end
+    if i ge 4
+      let want = 1 - own
+    end
+    let vmax = own ? vmax_open : vmax
+    let checks = checks + 1
+    if (want eq 1) & (vmin lt high)
+      echo "phases: $name low in cycle $&k"
+      let errors = errors + 1
+    end
+    if (want eq 0) & (vmax gt low)
+      echo "phases: $name high in cycle $&k"
+      let errors = errors + 1
+    end
+    let i = i + 1
+  end
+  let k = k + 1
+end
+
+* never two windows at once
+let window_sum = v(w0) + v(w1) + v(w2) + v(w3)
+let window_n_sum = v(w0_n) + v(w1_n) + v(w2_n) + v(w3_n)
+let from = release + 5e-9
+let vmax = unset
+let vmin = unset
+meas tran vmax max window_sum from=$&from to=5.3e-6 > /dev/null
+meas tran vmin min window_n_sum from=$&from to=5.3e-6 > /dev/null
+if (vmax eq unset) | (vmin eq unset)
+  let broken = broken + 1
+end
+let checks = checks + 1
+if (vmax gt 3*half) | (vmin lt 5*half)
+  echo "phases: two windows open at once"
+  let errors = errors + 1
+end
+
+* sampling pairs, cycles 2 to 12
+* SA and SB follow P1 and the parity of this cycle, DA and DB follow P2 and
+* the parity of the next, and each is low in the other phase.
+let k = 2
+while k le 12
+  let k_next = k + 1
+  let state = (k - 2) % 4
+  let state_next = (k - 1) % 4
+  let parity = parity_of[state]
+  let parity_next = parity_of[state_next]
+  let i = 0
+  foreach name sa sb da db sa_n sb_n da_n db_n
+    let in_p1 = (i % 4) lt 2
+    let on_from = in_p1 ? p1_rise[k] + 3e-9 : p2_rise[k] + 3e-9
+    let on_to = in_p1 ? p1_fall[k] : p2_fall[k_next]
+    let off_from = in_p1 ? p1_fall[k] + 3e-9 : p2_fall[k_next] + 3e-9
+    let off_to = in_p1 ? p1_rise[k_next] : p2_rise[k_next]
+    let p = in_p1 ? parity : parity_next
+    let want = ((i % 2) eq 0) ? p : 1 - p
+    let want = (i ge 4) ? 1 - want : want
+    let idle = (i ge 4) ? 1 : 0
+    let vmin = unset
+    let vmax = unset
+    let idle_min = unset
+    let idle_max = unset
+    meas tran vmin min v($name) from=$&on_from to=$&on_to > /dev/null
+    meas tran vmax max v($name) from=$&on_from to=$&on_to > /dev/null
+    meas tran idle_min min v($name) from=$&off_from to=$&off_to > /dev/null
+    meas tran idle_max max v($name) from=$&off_from to=$&off_to > /dev/null
+    if (vmin eq unset) | (vmax eq unset) | (idle_min eq unset) | (idle_max eq unset)
+      let broken = broken + 1
+    end
+    let checks = checks + 1
+    if ((want eq 1) & (vmin lt high)) | ((want eq 0) & (vmax gt low)) | ((idle eq 1) & (idle_min lt high)) | ((idle eq 0) & (idle_max gt low))
+      echo "phases: $name wrong in cycle $&k"
+      let errors = errors + 1
+    end
+    let i = i + 1
+  end
+  let k = k + 1
+end
+
+* decisions, BS and plates, cycles 2 to 12
+* DEC of cycle k holds from 50 ns into its P1 up to the next P1 rise. BS shows
+* the decision of cycle k-1 from 5 ns after the P1 rise until 1 ns before the
+* next, since DRV comes from P1_N and BS moves just before P1 crosses half
+* supply. The plates settle within 5 ns of each P1 or P2 rise.
+let k = 2
+while k le 12
+  let k_next = k + 1
+  let k_prev = k - 1
+  let want = positive[k]
+  let from = p1_rise[k] + 50e-9
+  let to = p1_rise[k_next]
+  let vmin = unset
+  let vmax = unset
+  meas tran vmin min v(dec) from=$&from to=$&to > /dev/null
+  meas tran vmax max v(dec) from=$&from to=$&to > /dev/null
+  if (vmin eq unset) | (vmax eq unset)
+    let broken = broken + 1
+  end
+  let checks = checks + 1
+  if ((want eq 1) & (vmin lt high)) | ((want eq 0) & (vmax gt low))
+    echo "phases: DEC wrong in cycle $&k"
+    let errors = errors + 1
+  end
+
+  let held = positive[k_prev]
+  let from = p1_rise[k] + 5e-9
+  let to = p1_rise[k_next] - 1e-9
+  let vmin = unset
+  let vmax = unset
+  meas tran vmin min v(bs) from=$&from to=$&to > /dev/null
+  meas tran vmax max v(bs) from=$&from to=$&to > /dev/null
+  if (vmin eq unset) | (vmax eq unset)
+    let broken = broken + 1
+  end
+  let checks = checks + 1
+  if ((held eq 1) & (vmin lt high)) | ((held eq 0) & (vmax gt low))
+    echo "phases: BS wrong in cycle $&k"
+    let errors = errors + 1
+  end
+
+  let i = 0
+  foreach name d1p d2p d1n d2n d1p d2p d1n d2n
+    let from = (i lt 4) ? p1_rise[k] + 5e-9 : p2_rise[k] + 5e-9
+    let to = (i lt 4) ? p2_rise[k] : p1_rise[k_next]
+    let want = ((i % 4) lt 2) ? held : 1 - held
+    let want = (i lt 4) ? want : 1 - want
+    let vmin = unset
+    let vmax = unset
+    meas tran vmin min v($name) from=$&from to=$&to > /dev/null
+    meas tran vmax max v($name) from=$&from to=$&to > /dev/null
+    if (vmin eq unset) | (vmax eq unset)
+      let broken = broken + 1
+    end
+    let checks = checks + 1
+    if ((want eq 1) & (vmin lt plate_high)) | ((want eq 0) & (vmax gt plate_low))
+      echo "phases: $name moves outside the 5 ns after a phase rise in cycle $&k"
+      let errors = errors + 1
+    end
+    let i = i + 1
+  end
+  let k = k + 1
+end
+
+* excitation settling
+* EXL rises in the gap of cycles 6 and 10 and falls in that of cycle 8. An
+* edge starts when the pin leaves its old level by 1 mV, and ends at the last
+* time it is more than 1 mV from the level it holds just before the next P1.
+let exc_settle = 0
+let load_settle = 0
+let k = 6
+while k le 10
+  let k_next = k + 1
+  let from = p1_fall[k] - 1e-9
+  let to = p1_rise[k_next] - 1e-9
+  let i = 0
+  foreach name excp excn sen_p sen_n
+    let before = unset
+    let after = unset
+    meas tran before find v($name) at=$&from > /dev/null
+    meas tran after find v($name) at=$&to > /dev/null
+    let up = (after gt before) ? 1 : 0
+    let leave = (up eq 1) ? before + 1e-3 : before - 1e-3
+    let edge = unset
+    let last = unset
+    if up eq 1
+      meas tran edge when v($name)=$&leave rise=1 td=$&from > /dev/null
+    else
+      meas tran edge when v($name)=$&leave fall=1 td=$&from > /dev/null
+    end
+    let distance = abs(v($name) - after) * (time gt from) * (time lt to)
+    meas tran last when distance=1e-3 cross=last > /dev/null
+    if (before eq unset) | (after eq unset) | (edge eq unset) | (last eq unset)
+      let broken = broken + 1
+    end
+    let settle = last - edge
+    if i lt 2
+      let exc_settle = (settle gt exc_settle) ? settle : exc_settle
+    else
+      let load_settle = (settle gt load_settle) ? settle : load_settle
+    end
+    let i = i + 1
+  end
+  let k = k + 2
+end
+
+* supply currents, cycles 3 to 11
+let from = start + 3*period
+let to = start + 11*period
+let idd = unset
+let iref = unset
+meas tran idd avg i(vsup) from=$&from to=$&to > /dev/null
+meas tran iref avg i(vref) from=$&from to=$&to > /dev/null
+if (idd eq unset) | (iref eq unset)
+  let broken = broken + 1
+end
+
+* figures
+if broken gt 0
+  echo "Error: phases: $&broken measurements failed"
+end
+let p1_ns = p1_width*1e9
+let p2_ns = p2_width*1e9
+let gap_ns = gap*1e9
+let gap_max_ns = gap_max*1e9
+let exc_settle_ns = exc_settle*1e9
+let exc_load_settle_ns = load_settle*1e9
+let idd_ua = -idd*1e6
+let iref_ua = -iref*1e6
+print p1_ns p2_ns gap_ns gap_max_ns exc_settle_ns exc_load_settle_ns idd_ua iref_ua checks errors
+.endc
+.end

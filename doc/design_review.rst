@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work, each time by reading the requirements and the
+plan and working concrete cases by hand and with small ideal-loop models. Nothing was simulated on
+transistors in either review. The table keeps every case that held, what was changed, and the test or
+run that now covers it. Where the covering part is not built yet, the case stands in
+``signoff/pending`` under that part.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Restarting each resonator and integrating in the same phase, with res2 reading a fresh y1,
+       gave an NTF denominator of 1 + z^-2 - z^-4 (poles at 1.27), and a variant moved the carrier
+       by two cycles so that the demodulated sign flipped.
+     - blocking
+     - The loop is written as difference equations. res2 takes y1[n-2] through two alternating
+       sampling pairs, and the DAC acts on v[n-2] through a one-cycle register.
+     - ``mod`` (x = +250 fF must read a positive D near +0.5) and ``mod_span`` (x = -350 fF, negative D)
+       on transistors.
+   * - R2
+     - Sign plus 5 bits at 8 fF cannot meet both the 8 fF step at the slow capacitor corner and the
+       240 fF range at the fast one.
+     - blocking
+     - Sign plus 6 bits with a 6 fF unit, 63 units per side, each its own instance.
+     - ``trim_array`` at typ, slow and fast with 5 mismatch samples, over all 127 signed codes.
+   * - R3
+     - D follows the on-chip DAC capacitance, so a fixed nominal gain reads 9 to 11% off at the
+       capacitor corners.
+     - blocking
+     - The estimate is 2 C_DAC D with C_DAC measured in the same run at that corner.
+     - ``mod`` at slow and fast, which print the raw ``d`` beside ``cdac_ff``.
+   * - R4
+     - Keeping a bit only while the count keeps its sign truncates, and a 64-cycle count misreads near
+       code boundaries, so 16 to 23% of searches ended above 8 fF.
+     - serious
+     - Keep a bit while the sign-corrected count stays above minus half a step, wait 32 cycles
+       before each count.
+     - Not built yet. The search logic is pending.
+   * - R5
+     - A plain mean over 160 or 300 cycles errs by up to 19 fF.
+     - serious
+     - Every estimate uses a 256-cycle triangular window after 32 settling cycles.
+     - ``tests/demod.test`` (known answers, wrong edge, wrong CPH order, bad input).
+   * - R6
+     - The noise budget mixed signal definitions and overrated quantization.
+     - serious
+     - The test input is a 250 fF sine on the carrier, quantization is budgeted at -85 dBc.
+     - Not built yet. The model and ``sndr_peak`` are pending. ``ota`` prints the input noise at
+       640 kHz from .noise, an estimate.
+   * - R7
+     - Searching on transistors at every corner did not fit the CI time.
+     - serious
+     - CI seeds the search with the transistor offset and applies the found code as pins. The whole
+       modulator is budgeted at 1.0 CPU second a cycle.
+     - CPU seconds per cycle and MOS count are recorded in the README from a named ``mod`` run.
+   * - R8
+     - 60 ns of slewing and 7.6 tau of 17 ns are longer than the P2 phase.
+     - minor
+     - tau of at most 16 ns and 55 ns of slewing, 177 ns in all.
+     - ``settle`` measures from the P2 rising edge and prints the P2 width beside the time.
+   * - R9
+     - At full scale the loop overloads, since D reaches its limit only at x = 500 fF.
+     - serious
+     - Usable range of +-400 fF, an overload test in the model, and one transistor overload run.
+     - Not built yet. The model's overload test and the recorded transistor run are pending.
+   * - R10
+     - res1 reaches 0.27 V per side at -350 fF with 6 pF storage capacitors.
+     - minor
+     - 7 pF per side per path.
+     - ``spice/res1.sp``, and ``mod_span`` at -350 fF on transistors.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 500 fF DAC per side driven by VREF delivers 0.5 pC, the charge of x = 500 fF, so the stated
+       D = x/(2 C_DAC) with C_DAC = 500 fF was off by two.
+     - serious
+     - Each side of DAC1 is two 250 fF units driven complementarily (VREF to VSS or back), and C_DAC is
+       one unit. Full scale is 2 C_DAC = 500 fF and x = +250 fF reads D = +0.5.
+     - ``mod`` on transistors (D near +0.5 at +250 fF, estimate within 10 fF).
+   * - 2
+     - The planned search leaves up to 8.8 fF, up to 9.7 fF with slow-corner capacitors, and nine fixed
+       samples pass about 97% of the time anyway.
+     - serious
+     - The search must decide the sign and every bit on the sum of four successive 64-cycle counts, and
+       its model sweep of 1000 imbalances with slow-corner capacitors must leave every residual below
+       8 fF.
+     - Not built yet. Stated on the pending rows of the search.
+   * - 3
+     - With a balanced bridge the residual row passes even with a dead or reversed sign bit.
+     - serious
+     - TRIM[6] = 0 adds M times the unit to x and TRIM[6] = 1 subtracts it. Every residual and drift
+       run has a baseline imbalance near +-200 fF, chosen from the sample's seed.
+     - ``trim_array`` (a positive code must give a positive x), ``trim`` and ``drift``.
+   * - 4
+     - A start-up bench that takes its final value from its own run passes a bias that never starts.
+     - serious
+     - The final value comes from a separate operating point at the same corner, the ramp starts with
+       every node at zero, and a current that never comes within 5% fails.
+     - ``bias``.
+   * - 5
+     - With CPH taken as the excitation phase, BS times c selects only the cycles without input and
+       D reads about zero.
+     - serious
+     - CPH is defined for the BS bit present at the same CLK rising edge, 0 to 3 meaning
+       c = +1, 0, -1, 0. The demodulation uses the pins unshifted.
+     - ``mod`` (known sign and magnitude on transistors), ``tests/demod.test`` (wrong CPH order fails).

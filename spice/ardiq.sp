@@ -1,0 +1,48 @@
+* ardiq: capacitive-sensor readout macro, top level
+* Leaf blocks come from their own files, which a deck includes beside this one.
+.subckt ardiq VDD VSS VREF VCM CLK RST_N T6 T5 T4 T3 T2 T1 T0 EXCP EXCN SUMP SUMN BS CPH1 CPH0
+
+* phases, counter and windows
+Xclkgen CLK RST_N P1 P1_N P2 P2_N DRV W0 W0_N W1 W1_N W2 W2_N W3 W3_N
++ SA SA_N SB SB_N DA DA_N DB DB_N RST EXL CPH1 CPH0 VDD VSS clkgen
+
+* excitation and trim
+Xexc EXL EXCP EXCN VDD VSS VREF exc
+Xtrim T6 T5 T4 T3 T2 T1 T0 EXL SUMP SUMN VDD VSS VREF trim
+
+* first resonator
+Xres1 SUMP SUMN Y1P Y1N D1P D1N P2 P2_N W0 W0_N W1 W1_N W2 W2_N W3 W3_N RST RST_N VCM VDD VSS res1
+Xota1 SUMP SUMN Y1P Y1N VCM P1 P1_N P2 P2_N IB1 VDD VSS ota
+
+* second resonator
+Xres2 Y1P Y1N S2P S2N Y2P Y2N D2P D2N P2 P2_N SA SA_N SB SB_N DA DA_N DB DB_N
++ W0 W0_N W1 W1_N W2 W2_N W3 W3_N RST RST_N VCM VDD VSS res2
+Xota2 S2P S2N Y2P Y2N VCM P1 P1_N P2 P2_N IB2 VDD VSS ota
+
+* quantizer and feedback
+Xcomp Y2P Y2N P1 DEC VDD VSS comp
+Xdac DEC P1 DRV RST_N D1P D1N D2P D2N BS VDD VSS VREF dac
+Xbias IB1 IB2 VDD VSS bias
+
+* supply decoupling, 5 pF
+XDEC VDD VSS cap_cmim w=57.6u l=57.6u
+
+* estimated wire loads
+* Summing nodes run from the pads past the trim array to res1, so they carry the most wire.
+XW1 SUMP VSS cparasitic c=60f
+XW2 SUMN VSS cparasitic c=60f
+XW3 S2P VSS cparasitic c=20f
+XW4 S2N VSS cparasitic c=20f
+XW5 Y1P VSS cparasitic c=40f
+XW6 Y1N VSS cparasitic c=40f
+XW7 Y2P VSS cparasitic c=30f
+XW8 Y2N VSS cparasitic c=30f
+XW9 P1 VSS cparasitic c=80f
+XW10 P2 VSS cparasitic c=80f
+XW11 D1P VSS cparasitic c=30f
+XW12 D1N VSS cparasitic c=30f
+XW13 D2P VSS cparasitic c=30f
+XW14 D2N VSS cparasitic c=30f
+XW15 EXCP VSS cparasitic c=50f
+XW16 EXCN VSS cparasitic c=50f
+.ends ardiq
