@@ -3,8 +3,8 @@
 
 .param ts=390.625n c0=500f
 .param clock_start={4*ts}
-.param reset_end={20.25*ts}
-.param cycles=314
+.param reset_end={16.25*ts}
+.param cycles=310
 
 * supplies and references, ramped from zero
 * The CMFB nodes have no DC path, so the run starts from zero (uic) instead of an operating point.
@@ -17,7 +17,7 @@ VCMS vcms 0 PWL(0 0 1u {vcm})
 RVCM vcms vcm 10
 CVCM vcm 0 100p
 
-* clock after the ramp, reset for 16 cycles of clock
+* clock after the ramp, reset for 12 cycles of clock
 VCLK clks 0 PULSE(0 {vdd} {clock_start} 1n 1n {ts/2-1n} {ts})
 RCLK clks clk 50
 VRST rsts 0 PWL(0 0 {reset_end} 0 {reset_end+1n} {vdd})
@@ -61,6 +61,10 @@ XCD cdac 0 cap_cmim w=12.85u l=12.85u
 VCU cunit 0 PWL(0 0 5n 0 6n 1)
 XCU cunit 0 cap_cmim w=1.95u l=1.95u
 
+* KLU and a 2 ns step ceiling: with Sparse 1.3 or longer steps the run stopped with
+* "timestep too small" at a clock edge within 20 to 110 cycles.
+.option klu
+
 * values for the control section
 .csparam tstop={cycles*ts}
 .csparam tmeas={reset_end+2u}
@@ -71,7 +75,7 @@ XCU cunit 0 cap_cmim w=1.95u l=1.95u
 .save v(clk) v(bs) v(cph1) v(cph0) i(vdds) i(vrefs) i(vcd) i(vcu)
 
 .control
-tran 10n $&tstop 0 40n uic
+tran 2n $&tstop 0 2n uic
 
 meas tran qdac integ i(vcd) from=0 to=100n
 let cdac_ff = -qdac*1e15

@@ -54,6 +54,8 @@ XW1 sump 0 cparasitic c=60f
 XW2 sumn 0 cparasitic c=60f
 XW5 y1p 0 cparasitic c=40f
 XW6 y1n 0 cparasitic c=40f
+XW7 clk 0 cparasitic c=100f
+XW8 rst_n 0 cparasitic c=50f
 
 .csparam tstop={24*ts}
 .csparam edge_fall={22.5*ts}

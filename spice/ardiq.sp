@@ -45,4 +45,6 @@ XW13 D2P VSS cparasitic c=30f
 XW14 D2N VSS cparasitic c=30f
 XW15 EXCP VSS cparasitic c=50f
 XW16 EXCN VSS cparasitic c=50f
+XW17 CLK VSS cparasitic c=100f
+XW18 RST_N VSS cparasitic c=50f
 .ends ardiq

@@ -13,7 +13,7 @@ XMB0 IREF IREF VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.32p ad=1.16p ps=17.16u p
 XMB2 F2 IREF VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 XMB3 VCP G7 F2 VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
 XMB7 G7 F2 VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XR7 VDD G7 VSS rppd w=0.5u l=220u
+XMR7 G7 VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 * 46u drops about 0.24 V at 10 uA, which leaves the PMOS sources about 0.2 V
 XR2 VBP VCP VSS rppd w=0.5u l=46u
 * cascoded diode, one fifth of a load, so the PMOS sources all see the same drain voltage
@@ -43,10 +43,10 @@ XMCP OUTP GP FP VSS sg13_lv_nmos w=20u l=1u ng=10 as=3.48p ad=2.9p ps=27.48u pd=
 XMCN OUTN GN FN VSS sg13_lv_nmos w=20u l=1u ng=10 as=3.48p ad=2.9p ps=27.48u pd=22.9u
 XMBP GP FP VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 XMBN GN FN VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-* About 5 uA a booster, so gm/C on the cascode gate is near 80 MHz at typ, well above the 12 MHz
-* loop crossover (ota bench, schematic).
-XRBP VDD GP VSS rppd w=0.5u l=220u
-XRBN VDD GN VSS rppd w=0.5u l=220u
+* About 5 uA a booster from a tenth-size copy of a load. Kit resistors from VDD here made the
+* whole-modulator transient stop at clock edges, so the booster loads are PMOS sources.
+XMRBP GP VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XMRBN GN VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
 * PMOS loads, 50 uA each
 XMLP SP VBP VDD VDD sg13_lv_pmos w=100u l=1u ng=10 as=17.4p ad=14.5p ps=123.48u pd=102.9u

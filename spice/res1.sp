@@ -45,14 +45,21 @@ XM24 B2N W3_N OUTP VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8
 * DAC1, two 250 fF units per side
 * One unit is C_DAC. The complementary drive moves each plate by VREF, so 2 units give 0.5 pC per side.
 * The summing-side plate sits on VSS whenever P2 is off, so it never floats while the drive plate moves.
-XD1 D1P GP cap_cmim w=12.85u l=12.85u
-XD2 D1P GP cap_cmim w=12.85u l=12.85u
-XD3 D1N GN cap_cmim w=12.85u l=12.85u
-XD4 D1N GN cap_cmim w=12.85u l=12.85u
+XD1 GP D1P cap_cmim w=12.85u l=12.85u
+XD2 GP D1P cap_cmim w=12.85u l=12.85u
+XD3 GN D1N cap_cmim w=12.85u l=12.85u
+XD4 GN D1N cap_cmim w=12.85u l=12.85u
 XM25 GP P2 SUMP VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM26 GN P2 SUMN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM27 GP P2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM28 GN P2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* bottom-plate parasitics, about 5 % of each storage capacitor, estimated
+* They also give each floating pair a defined common mode, which the simulator needs between uses.
+XP1 B1P VSS cparasitic c=350f
+XP2 B1N VSS cparasitic c=350f
+XP3 B2P VSS cparasitic c=350f
+XP4 B2N VSS cparasitic c=350f
 
 * reset of the summing nodes
 * Every window is on during reset, so these two also clear both pairs and short the outputs together.

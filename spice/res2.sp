@@ -45,8 +45,8 @@ XM24 B2N W3_N OUTP VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8
 * The P capacitor samples Y1N, so the delivered charge is +Cs*y1p and y2 moves against y1.
 * Shorting the two sampled plates on delivery cancels the common mode of y1 without a VCM switch.
 * 1.75 pF with 250 fF of DAC2 per side sets b2 = Cd2*C1/(Cs*0.5 pF) = 2.
-XS1P SAP GAP cap_cmim w=34.1u l=34.1u
-XS1N SAN GAN cap_cmim w=34.1u l=34.1u
+XS1P GAP SAP cap_cmim w=34.1u l=34.1u
+XS1N GAN SAN cap_cmim w=34.1u l=34.1u
 XM31 SAP SA Y1N VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM32 SAP SA_N Y1N VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM33 SAN SA Y1P VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -59,8 +59,8 @@ XM39 SAP DA SAN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58
 XM40 SAP DA_N SAN VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * sampling pair B
-XS2P SBP GBP cap_cmim w=34.1u l=34.1u
-XS2N SBN GBN cap_cmim w=34.1u l=34.1u
+XS2P GBP SBP cap_cmim w=34.1u l=34.1u
+XS2N GBN SBN cap_cmim w=34.1u l=34.1u
 XM41 SBP SB Y1N VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM42 SBP SB_N Y1N VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM43 SBN SB Y1P VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -73,12 +73,24 @@ XM49 SBP DB SBN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58
 XM50 SBP DB_N SBN VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * DAC2, one 250 fF unit per side
-XD1 D2P GP cap_cmim w=12.85u l=12.85u
-XD2 D2N GN cap_cmim w=12.85u l=12.85u
+XD1 GP D2P cap_cmim w=12.85u l=12.85u
+XD2 GN D2N cap_cmim w=12.85u l=12.85u
 XM25 GP P2 SUMP VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM26 GN P2 SUMN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM27 GP P2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM28 GN P2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* bottom-plate parasitics, about 5 % of each capacitor, estimated
+* Top plates face the summing nodes. These also give each floating pair a defined common mode,
+* which the simulator needs between uses.
+XP1 B1P VSS cparasitic c=175f
+XP2 B1N VSS cparasitic c=175f
+XP3 B2P VSS cparasitic c=175f
+XP4 B2N VSS cparasitic c=175f
+XP5 SAP VSS cparasitic c=90f
+XP6 SAN VSS cparasitic c=90f
+XP7 SBP VSS cparasitic c=90f
+XP8 SBN VSS cparasitic c=90f
 
 * reset of the summing nodes
 XM29 SUMP RST VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
