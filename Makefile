@@ -1,14 +1,16 @@
 # Ardiq user targets
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
-CORNER ?= typ
 
-.PHONY: typ corners test unit signoff core trim sndr datasheet clean
+.PHONY: typ corners drift test unit signoff core trim sndr datasheet clean
 
 typ:
 	signoff sim signoff/ardiq.toml mod --corner typ
 
 corners:
 	for corner in typ slow fast; do signoff sim signoff/ardiq.toml mod --corner $$corner || exit 1; done
+
+drift:
+	signoff sim sweeps/drift.toml drift --corner typ
 
 test: unit signoff
 

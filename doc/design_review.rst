@@ -27,7 +27,8 @@ First review
      - The loop is written as difference equations. res2 takes y1[n-2] through two alternating
        sampling pairs, and the DAC acts on v[n-2] through a one-cycle register.
      - ``mod`` (x = +250 fF must read a positive D near +0.5) and ``mod_span`` (x = -350 fF, negative D)
-       on transistors.
+       on transistors. Both benches are pending while the transient
+       stops before the conversion completes.
    * - R2
      - Sign plus 5 bits at 8 fF cannot meet both the 8 fF step at the slow capacitor corner and the
        240 fF range at the fast one.

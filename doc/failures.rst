@@ -18,11 +18,16 @@ Replica capacitor sources cost time points every cycle
    clock period, so its edges walked through the cycle and added time points everywhere. It is now a
    single step.
 
-Transient stopped with "timestep too small" at clock edges
-   The bench drives CLK through 50 Ohm straight into a few femtofarads of gates, a time constant of a
-   tenth of a picosecond. The run stopped with "trouble with node vdd" at a CLK edge after 20 to 40
-   cycles, whatever the integration method. The top level now carries the estimated wire load of the
-   clock and reset inputs (100 fF and 50 fF).
+Transient stops with "timestep too small" at clock edges (open)
+   The whole-modulator transient stops with "timestep too small, trouble with node vdd" at a CLK
+   edge, after 6 to 280 cycles depending on the settings. No single block causes it: emptying res2
+   let one 40-cycle run finish, but emptying other parts, replacing the kit resistors, adding 1 fF to
+   every logic net, a smooth clock without breakpoints, gmin, itl4, tighter or looser tolerances and
+   both integration methods each only moved the failure to another edge. Three changes made the runs
+   longer and stay in the design or bench: PMOS sources instead of kit resistors from VDD in the OTA,
+   estimated wire loads on CLK and RST_N, and KLU with a 2 ns step ceiling in the modulator bench. The
+   longest run with all of them reached cycle 277 of 310 (4.6 CPU seconds a cycle). The rows that need a
+   complete conversion stay pending until this is solved.
 
 Decision latch flipped with no comparator event
    With reltol = 1e-3 a large time step landed in the other state of the comparator's SR latch as the

@@ -2,6 +2,9 @@
 
 namespace eval modrun {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # signoff's netlist holds only the bench's own cell (trim), the rest come from here
+    variable blocks {bias clkgen comp dac exc ota res1 res2}
 }
 
 # signed trim code to pin values
@@ -26,12 +29,16 @@ proc modrun::nearest_code {offset_ff unit_ff} {
 
 proc modrun::write_deck {path title params temp} {
     variable root
+    variable blocks
     set header $::env(SIGNOFF_HEADER)
     set netlist $::env(SIGNOFF_NETLIST)
     set out [open $path w]
     puts $out $title
     puts $out ".include $header"
     puts $out ".include $netlist"
+    foreach block $blocks {
+        puts $out ".include [file join $root spice $block.sp]"
+    }
     if {$temp ne ""} {
         puts $out ".temp $temp"
     }
