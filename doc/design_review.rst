@@ -27,8 +27,8 @@ First review
      - The loop is written as difference equations. res2 takes y1[n-2] through two alternating
        sampling pairs, and the DAC acts on v[n-2] through a one-cycle register.
      - ``mod`` (x = +250 fF must read a positive D near +0.5) and ``mod_span`` (x = -350 fF, negative D)
-       on transistors. Both benches are pending while the transient
-       stops before the conversion completes.
+       on transistors. ``mod_span`` reads D = -0.7016 at typ, and ``mod`` reads +0.4549 at slow and
+       +0.5586 at fast. The ``mod`` run at typ is pending while its transient stops at cycle 120.
    * - R2
      - Sign plus 5 bits at 8 fF cannot meet both the 8 fF step at the slow capacitor corner and the
        240 fF range at the fast one.
@@ -40,7 +40,8 @@ First review
        capacitor corners.
      - blocking
      - The estimate is 2 C_DAC D with C_DAC measured in the same run at that corner.
-     - ``mod`` at slow and fast, which print the raw ``d`` beside ``cdac_ff``.
+     - ``mod`` at slow and fast, which print the raw ``d`` beside ``cdac_ff`` (0.4549 with 275.1 fF and
+       0.5586 with 225.2 fF, both estimates within 1.6 fF of 250 fF).
    * - R4
      - Keeping a bit only while the count keeps its sign truncates, and a 64-cycle count misreads near
        code boundaries, so 16 to 23% of searches ended above 8 fF.
@@ -99,7 +100,7 @@ Second review
      - serious
      - Each side of DAC1 is two 250 fF units driven complementarily (VREF to VSS or back), and C_DAC is
        one unit. Full scale is 2 C_DAC = 500 fF and x = +250 fF reads D = +0.5.
-     - ``mod`` on transistors (D near +0.5 at +250 fF, estimate within 10 fF).
+     - ``mod`` on transistors (D near +0.5 at +250 fF, estimate within 10 fF), met at slow and fast.
    * - 2
      - The planned search leaves up to 8.8 fF, up to 9.7 fF with slow-corner capacitors, and nine fixed
        samples pass about 97% of the time anyway.

@@ -25,9 +25,9 @@ Transient stops with "timestep too small" at clock edges (open)
    every logic net, a smooth clock without breakpoints, gmin, itl4, tighter or looser tolerances and
    both integration methods each only moved the failure to another edge. Three changes made the runs
    longer and stay in the design or bench: PMOS sources instead of kit resistors from VDD in the OTA,
-   estimated wire loads on CLK and RST_N, and KLU with a 2 ns step ceiling in the modulator bench. The
-   longest run with all of them reached cycle 277 of 310 (4.6 CPU seconds a cycle). The rows that need a
-   complete conversion stay pending until this is solved.
+   estimated wire loads on CLK and RST_N, and KLU with a 2 ns step ceiling in the modulator bench. With
+   all of them, three of the four conversions of a clean-clone ``signoff run`` completed, and the
+   ``mod`` run at typ stopped at cycle 120. Its rows stay pending until this is solved.
 
 Decision latch flipped with no comparator event
    With reltol = 1e-3 a large time step landed in the other state of the comparator's SR latch as the
