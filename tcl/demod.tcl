@@ -1,4 +1,5 @@
 # Demodulation of the modulator bit stream on the fs/4 carrier
+source [file join [file dirname [info script]] textfile.tcl]
 package require Tcl 8.6
 
 namespace eval demod {
@@ -13,15 +14,7 @@ proc demod::read_parameters {path} {
     variable number
     variable keys
 
-    if {![file isfile $path]} {
-        error "no parameter file at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq {}} {
-        error "$path is empty"
-    }
+    set text [textfile::read_nonempty $path {parameter file}]
 
     set parameters [dict create]
     set lineNumber 0
@@ -65,15 +58,7 @@ proc demod::read_parameters {path} {
 proc demod::read_waves {path} {
     variable number
 
-    if {![file isfile $path]} {
-        error "no waveform file at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq {}} {
-        error "$path is empty"
-    }
+    set text [textfile::read_nonempty $path {waveform file}]
 
     set waves [dict create time {} clk {} bs {} cph1 {} cph0 {}]
     set lineNumber 0

@@ -1,4 +1,5 @@
 # Range and step figures of the trim array, from the "code x_ff" table of trim_array
+source [file join [file dirname [info script]] textfile.tcl]
 package require Tcl 8.6
 
 namespace eval trimstats {
@@ -13,15 +14,7 @@ proc trimstats::read_table {path} {
     variable integer
     variable number
 
-    if {![file isfile $path]} {
-        error "no table at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq {}} {
-        error "$path is empty"
-    }
+    set text [textfile::read_nonempty $path {table}]
 
     set table [dict create]
     set lineNumber 0
