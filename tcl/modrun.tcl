@@ -65,7 +65,7 @@ proc modrun::convert {folder x_ff imbalance_ff code {temp ""}} {
         error "ngspice failed in $folder: $message"
     }
     set log [read [set channel [open [file join $folder run.log]]]][close $channel]
-    if {[regexp -line {^.*(Error|error):.*$} $log line]} {
+    if {[regexp -line {^.*(Error|error:|Timestep too small|aborted).*$} $log line]} {
         error "ngspice reported an error in $folder: $line"
     }
     set result [demod::run $folder]
