@@ -74,7 +74,7 @@ signed off. A last line of `SIGNOFF OPEN` means that everything that failed is l
     make test    # unit tests of the measurement code, then signoff run on every configuration
 
 `make corners` repeats `make typ` at the slow and fast corners. `make drift` runs the drift of the trimmed
-residual from 0 C to 85 C (three conversions, too long for CI). `make core`, `make trim`, `make sndr` and
+residual from 0 C to 85 C (three conversions, too long for CI). It has not been run for this release. `make core`, `make trim`, `make sndr` and
 `make datasheet` are not built yet and say so.
 
 ## Pins
