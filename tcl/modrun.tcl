@@ -64,7 +64,7 @@ proc modrun::convert {folder x_ff imbalance_ff code {temp ""}} {
     if {$failed} {
         error "ngspice failed in $folder: $message"
     }
-    set log [read [set channel [open [file join $folder run.log]]]][close $channel]
+    set log [textfile::read_nonempty [file join $folder run.log] {ngspice log}]
     if {[regexp -line {^.*(Error|error:|Timestep too small|aborted).*$} $log line]} {
         error "ngspice reported an error in $folder: $line"
     }
