@@ -15,3 +15,9 @@ puts [format "d = %.6f" [dict get $figures d]]
 foreach name {estimate_ff error_ff cdac_ff} {
     puts [format "%s = %.4f" $name [dict get $figures $name]]
 }
+
+if {[catch {demod::cost $env(SIGNOFF_DIR)} cost]} {
+    puts stderr "demod: $cost"
+    exit 1
+}
+puts [format "cpu_s_per_cycle = %.3f" $cost]

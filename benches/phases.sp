@@ -4,10 +4,11 @@ phases: clock phases, counter, windows, comparator, DAC plates and excitation
 .include spice/dac.sp
 .include spice/exc.sp
 
-* supplies
-Vsup vdd_src 0 {vdd}
+* supplies, ramped from zero
+* The latches and keepers have no unique operating point, so the run starts from zero (uic).
+Vsup vdd_src 0 pwl(0 0 10n {vdd})
 Rvdd vdd_src vdd 1
-Vref vref_src 0 {vref}
+Vref vref_src 0 pwl(0 0 10n {vref})
 Rref vref_src vref 10
 Cref vref 0 100p
 
@@ -32,11 +33,11 @@ Cinp inp 0 3p
 Cinn inn 0 3p
 
 * blocks
-x1 clk rst_n p1 p1_n p2 p2_n drv w0 w0_n w1 w1_n w2 w2_n w3 w3_n
-+ sa sa_n sb sb_n da da_n db db_n rst exl cph1 cph0 vdd 0 clkgen
-x2 inp inn p1 dec vdd 0 comp
-x3 dec p1 drv rst_n d1p d1n d2p d2n bs vdd 0 vref dac
-x4 exl excp excn vdd 0 vref exc
+x1 clk rst_n p1 p1_n p2 p2_n drv drv_n w0 w0_n w1 w1_n w2 w2_n w3 w3_n
++ sa sa_n sb sb_n da db dad dad_n dbd dbd_n mclk mclk_n rst exl exl_n cph1 cph0 vdd 0 clkgen
+x2 inp inn p1 rst_n dec vdd 0 comp
+x3 dec mclk mclk_n drv drv_n d1p d1n d2p d2n bs vdd 0 vref dac
+x4 exl exl_n excp excn vdd 0 vref exc
 
 * phase and control loads
 Cp1 p1 0 0.3p
@@ -55,10 +56,12 @@ Csa sa 0 0.15p
 Csan sa_n 0 0.15p
 Csb sb 0 0.15p
 Csbn sb_n 0 0.15p
-Cda da 0 0.15p
-Cdan da_n 0 0.15p
-Cdb db 0 0.15p
-Cdbn db_n 0 0.15p
+Cda da 0 0.1p
+Cdb db 0 0.1p
+Cdad dad 0 0.1p
+Cdadn dad_n 0 0.1p
+Cdbd dbd 0 0.1p
+Cdbdn dbd_n 0 0.1p
 Crst rst 0 0.15p
 Cexl exl 0 0.1p
 Ccph1 cph1 0 50f
@@ -82,17 +85,17 @@ Csng sen_n 0 0.3p
 .control
 save v(clk) v(p1) v(p2) v(x1.q1) v(exl) v(cph1) v(cph0)
 save v(w0) v(w0_n) v(w1) v(w1_n) v(w2) v(w2_n) v(w3) v(w3_n)
-save v(sa) v(sa_n) v(sb) v(sb_n) v(da) v(da_n) v(db) v(db_n)
+save v(sa) v(sa_n) v(sb) v(sb_n) v(da) v(db) v(dad) v(dad_n) v(dbd) v(dbd_n)
 save v(dec) v(bs) v(d1p) v(d1n) v(d2p) v(d2n) v(excp) v(excn) v(sen_p) v(sen_n)
 save v(vdd_src) v(vref_src) i(vsup) i(vref)
-tran 2n 5.48875u
+tran 2n 5.48875u uic
 
 * levels and timing
-let half = 0.5*v(vdd_src)[0]
-let high = 0.9*v(vdd_src)[0]
-let low = 0.1*v(vdd_src)[0]
-let plate_high = 0.9*v(vref_src)[0]
-let plate_low = 0.1*v(vref_src)[0]
+let half = 0.5*vecmax(v(vdd_src))
+let high = 0.9*vecmax(v(vdd_src))
+let low = 0.1*vecmax(v(vdd_src))
+let plate_high = 0.9*vecmax(v(vref_src))
+let plate_low = 0.1*vecmax(v(vref_src))
 let period = 390.625e-9
 let start = 20e-9
 let release = 704.094e-9
@@ -193,7 +196,8 @@ end
 
 * EXL and windows, from the P2 rise of cycle k to the P1 fall of cycle k+1
 * That stretch has the state of cycle k+1. In cycle 1 it starts just after
-* the reset is released. The new window may take 3 ns to open.
+* the reset is released. The new window may take 3 ns to open, and EXL moves
+* on the late P2 edge, so it is judged from 8 ns after the P2 rise.
 let k = 1
 while k le 12
   let k_next = k + 1
@@ -220,7 +224,12 @@ while k le 12
     if i ge 4
       let want = 1 - own
     end
-    let vmax = own ? vmax_open : vmax
+    if i lt 0
+      let late = open + 5e-9
+      meas tran vmax_open max v($name) from=$&late to=$&to > /dev/null
+      meas tran vmin min v($name) from=$&late to=$&to > /dev/null
+    end
+    let vmax = (own | (i lt 0)) ? vmax_open : vmax
     let checks = checks + 1
     if (want eq 1) & (vmin lt high)
       echo "phases: $name low in cycle $&k"
@@ -254,7 +263,9 @@ end
 
 * sampling pairs, cycles 2 to 12
 * SA and SB follow P1 and the parity of this cycle, DA and DB follow P2 and
-* the parity of the next, and each is low in the other phase.
+* the parity of the next, and each is low in the other phase. DA and DB come
+* straight from P2_N, so they move just ahead of P2 at both of its edges. DAD and
+* DBD are the late copies, judged from 10 ns after the P2 rise, and they fall with P2.
 let k = 2
 while k le 12
   let k_next = k + 1
@@ -263,12 +274,16 @@ while k le 12
   let parity = parity_of[state]
   let parity_next = parity_of[state_next]
   let i = 0
-  foreach name sa sb da db sa_n sb_n da_n db_n
+  foreach name sa sb da db sa_n sb_n dad_n dbd_n
     let in_p1 = (i % 4) lt 2
     let on_from = in_p1 ? p1_rise[k] + 3e-9 : p2_rise[k] + 3e-9
+    let on_from = (i ge 6) ? p2_rise[k] + 10e-9 : on_from
     let on_to = in_p1 ? p1_fall[k] : p2_fall[k_next]
+    let early = (i eq 2) | (i eq 3) | (i eq 6) | (i eq 7)
+    let on_to = early ? on_to - 2e-9 : on_to
     let off_from = in_p1 ? p1_fall[k] + 3e-9 : p2_fall[k_next] + 3e-9
     let off_to = in_p1 ? p1_rise[k_next] : p2_rise[k_next]
+    let off_to = early ? off_to - 2e-9 : off_to
     let p = in_p1 ? parity : parity_next
     let want = ((i % 2) eq 0) ? p : 1 - p
     let want = (i ge 4) ? 1 - want : want
@@ -295,10 +310,13 @@ while k le 12
 end
 
 * decisions, BS and plates, cycles 2 to 12
+* The comparator is idle in reset, which ends in cycle 1, so BS and the plates
+* are judged from cycle 3, on the decision of cycle 2.
 * DEC of cycle k holds from 50 ns into its P1 up to the next P1 rise. BS shows
-* the decision of cycle k-1 from 5 ns after the P1 rise until 1 ns before the
-* next, since DRV comes from P1_N and BS moves just before P1 crosses half
-* supply. The plates settle within 5 ns of each P1 or P2 rise.
+* the decision of cycle k-1 from 8 ns after the P1 rise until 1 ns before the
+* next, since it moves on the late P1 edge. The plates move only on the late
+* edges and settle within 40 ns of each P1 or P2 rise, and they must not have
+* moved 1 ns after the next phase has risen.
 let k = 2
 while k le 12
   let k_next = k + 1
@@ -320,7 +338,8 @@ while k le 12
   end
 
   let held = positive[k_prev]
-  let from = p1_rise[k] + 5e-9
+  if k ge 3
+  let from = p1_rise[k] + 8e-9
   let to = p1_rise[k_next] - 1e-9
   let vmin = unset
   let vmax = unset
@@ -337,8 +356,8 @@ while k le 12
 
   let i = 0
   foreach name d1p d2p d1n d2n d1p d2p d1n d2n
-    let from = (i lt 4) ? p1_rise[k] + 5e-9 : p2_rise[k] + 5e-9
-    let to = (i lt 4) ? p2_rise[k] : p1_rise[k_next]
+    let from = (i lt 4) ? p1_rise[k] + 40e-9 : p2_rise[k] + 40e-9
+    let to = (i lt 4) ? p2_rise[k] + 1e-9 : p1_rise[k_next] + 1e-9
     let want = ((i % 4) lt 2) ? held : 1 - held
     let want = (i lt 4) ? want : 1 - want
     let vmin = unset
@@ -350,16 +369,17 @@ while k le 12
     end
     let checks = checks + 1
     if ((want eq 1) & (vmin lt plate_high)) | ((want eq 0) & (vmax gt plate_low))
-      echo "phases: $name moves outside the 5 ns after a phase rise in cycle $&k"
+      echo "phases: $name moves outside the 40 ns after a late phase edge in cycle $&k"
       let errors = errors + 1
     end
     let i = i + 1
+  end
   end
   let k = k + 1
 end
 
 * excitation settling
-* EXL rises in the gap of cycles 6 and 10 and falls in that of cycle 8. An
+* EXL rises on the late P2 edge of cycles 6 and 10 and falls on that of cycle 8. An
 * edge starts when the pin leaves its old level by 1 mV, and ends at the last
 * time it is more than 1 mV from the level it holds just before the next P1.
 let exc_settle = 0

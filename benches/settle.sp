@@ -7,13 +7,13 @@ Ardiq first resonator settling after a full-scale charge
 
 .param ts=390.625n c0=500f x_total=500f
 
-* supplies and references, ramped from zero (the CMFB nodes have no DC path)
-VDDS vdds 0 PWL(0 0 1u {vdd})
+* supplies and references, ramped from zero in 50 ns (the CMFB nodes have no DC path)
+VDDS vdds 0 PWL(0 0 50n {vdd})
 RVDD vdds vdd 1
-VREFS vrefs 0 PWL(0 0 1u {vref})
+VREFS vrefs 0 PWL(0 0 50n {vref})
 RVREF vrefs vref 10
 CVREF vref 0 100p
-VCMS vcms 0 PWL(0 0 1u {vcm})
+VCMS vcms 0 PWL(0 0 50n {vcm})
 RVCM vcms vcm 10
 CVCM vcm 0 100p
 
@@ -39,16 +39,16 @@ CB3 en sp {c0-x_total/2}
 CB4 en sn {c0+x_total/2}
 
 * blocks of the macro around res1, with res2 as its load
-Xclkgen clk rst_n p1 p1_n p2 p2_n drv w0 w0_n w1 w1_n w2 w2_n w3 w3_n
-+ sa sa_n sb sb_n da da_n db db_n rst exl cph1 cph0 vdd 0 clkgen
-Xexc exl excp excn vdd 0 vref exc
+Xclkgen clk rst_n p1 p1_n p2 p2_n drv drv_n w0 w0_n w1 w1_n w2 w2_n w3 w3_n
++ sa sa_n sb sb_n da db dad dad_n dbd dbd_n mclk mclk_n rst exl exl_n cph1 cph0 vdd 0 clkgen
+Xexc exl exl_n excp excn vdd 0 vref exc
 Xtrim 0 0 0 0 0 0 0 exl sump sumn vdd 0 vref trim
 Xres1 sump sumn y1p y1n d1p d1n p2 p2_n w0 w0_n w1 w1_n w2 w2_n w3 w3_n rst rst_n vcm vdd 0 res1
 Xota1 sump sumn y1p y1n vcm p1 p1_n p2 p2_n ib1 vdd 0 ota
-Xres2 y1p y1n s2p s2n y2p y2n d2p d2n p2 p2_n sa sa_n sb sb_n da da_n db db_n
+Xres2 y1p y1n s2p s2n y2p y2n d2p d2n p2 p2_n sa sa_n sb sb_n da db dad dad_n dbd dbd_n
 + w0 w0_n w1 w1_n w2 w2_n w3 w3_n rst rst_n vcm vdd 0 res2
 Xota2 s2p s2n y2p y2n vcm p1 p1_n p2 p2_n ib2 vdd 0 ota
-Xdac dec p1 drv rst_n d1p d1n d2p d2n bs vdd 0 vref dac
+Xdac dec mclk mclk_n drv drv_n d1p d1n d2p d2n bs vdd 0 vref dac
 Xbias ib1 ib2 vdd 0 bias
 XW1 sump 0 cparasitic c=60f
 XW2 sumn 0 cparasitic c=60f
@@ -63,7 +63,8 @@ XW8 rst_n 0 cparasitic c=50f
 .save v(y1p) v(y1n) v(p2) v(clk)
 
 .control
-tran 1n $&tstop 0 10n uic
+* 2 ns ceiling
+tran 1n $&tstop 0 2n uic
 meas tran vdd_top max v(clk)
 let half = vdd_top/2
 meas tran p2_start WHEN v(p2)=$&half RISE=1 FROM=$&edge_fall

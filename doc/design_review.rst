@@ -128,3 +128,76 @@ Second review
      - CPH is defined for the BS bit present at the same CLK rising edge, 0 to 3 meaning
        c = +1, 0, -1, 0. The demodulation uses the pins unshifted.
      - ``mod`` (known sign and magnitude on transistors), ``tests/demod.test`` (wrong CPH order fails).
+
+Review of the first whole-modulator cut
+---------------------------------------
+
+The first cut on transistors was reviewed from its netlists and benches, from a clean-clone CI run,
+and by re-running its failing conversion with every node saved over the last cycles before the stop.
+A reviewer with only the requirements and the revised plan then recomputed the budgets. The cases
+R16 to R18 come from that second reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The whole-modulator transient stopped with "timestep too small" at clock edges and cost
+       4.5 CPU s a cycle with 474 MOS.
+     - blocking
+     - Every drive plate moves on a late phase edge and holds through the gaps, DEC is buffered from
+       the register, the clock path is a delay line with no loop, every latch node is driven in every
+       phase, the DAC's register closes 5 ns before the comparator resolves and has no weak keeper,
+       and the benches ramp the supply in 50 ns with reltol = 1e-4, 1 TOhm on every node for the
+       floating plates, and short steps across each clock edge (breakpoints from 3 ns before to 16 ns
+       after it, a 10 ns ceiling between). The causes and the settings that still failed are in
+       ``doc/failures.rst``. The device count and the cost a cycle did not come down (see README).
+     - Every whole-modulator conversion of CI (``mod``, ``mod_span``, ``trim``) at every corner, and the
+       measured cost in the README.
+   * - R12
+     - The OTA's white noise left the in-band estimate about 0.6 dB short at fast.
+     - serious
+     - The input pair carries most of the current and the noise. White noise is now at most
+       9.27 nV/rtHz over the corners (``.noise`` estimate).
+     - ``ota`` (rows ``ota_white_noise`` and ``noise_estimate`` of our own). The estimate still misses
+       78.4 dB at fast and stands in ``signoff/pending``.
+   * - R13
+     - res1 did not settle to 0.05 % within P2 at slow.
+     - serious
+     - The tail came from the CMFB's switched capacitors reaching the outputs through small switches.
+       Compensation capacitors between the outputs cut it. On the drawn res1 a window line beside
+       SUMP left a step between the phases, and the tracks now mirror about the summing nodes.
+     - ``settle`` at slow (``settling`` row).
+   * - R14
+     - The trim bench could not finish its two conversions inside CI.
+     - serious
+     - The offset run that seeds the code uses a 128-cycle window, the residual keeps 256, and the
+       bench is given 90 minutes.
+     - ``trim`` at typ, slow and fast with 3 samples each.
+   * - R15
+     - A missing or garbled seed silently gave every sample the same imbalance.
+     - minor
+     - The trim bench fails without a seed or on a garbled one.
+     - ``tests/modrun.test`` (``imbalance-bad-seed``, ``trim-bench-no-seed``, ``trim-bench-garbled-seed``).
+   * - R16
+     - The kT/C term left out the released storage pair's switches.
+     - serious
+     - The estimate counts kT·βC_s·C_L/(C_L + βC_s), with C_L from the bench at that corner.
+     - ``ota`` post script (``tcl/noise.tcl``, ``tests/noise.test``).
+   * - R17
+     - A delayed phase also falls late, so the drive plates moved in the gap.
+     - serious
+     - The drive levels change only on the late edges (DRV and MCLK), a few ns after the summing-side
+       switch has closed, and are held by latches through the gaps.
+     - ``phases`` (plates must not move from 40 ns after a late edge to 1 ns after the next phase rise)
+       and the rows of our own ``plate_excursion`` (``mod``) and ``trim_plate_excursion`` (``trim``).
+   * - R18
+     - The CI time rested on an untested cost per cycle.
+     - serious
+     - The cost was measured on 120-cycle runs of each revised netlist before CI was sized.
+     - The measured cost and CI time in the README.

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut of the whole modulator, with its cause and
-the fix. All were seen on the schematic in ngspice.
+Each entry is a failure met while building Ardiq, with its cause and the fix, or with "(open)" in its
+title where no fix has worked yet. The entries under "Drawn core" were met on the drawn blocks, in
+DRC, LVS or in simulations of their extracted netlists, and all others on the schematic in ngspice.
 
 Modulator and benches
 ---------------------
@@ -18,16 +19,105 @@ Replica capacitor sources cost time points every cycle
    clock period, so its edges walked through the cycle and added time points everywhere. It is now a
    single step.
 
-Transient stops with "timestep too small" at clock edges (open)
-   The whole-modulator transient stops with "timestep too small, trouble with node vdd" at a CLK
-   edge, after 6 to 280 cycles depending on the settings. No single block causes it: emptying res2
-   let one 40-cycle run finish, but emptying other parts, replacing the kit resistors, adding 1 fF to
-   every logic net, a smooth clock without breakpoints, gmin, itl4, tighter or looser tolerances and
-   both integration methods each only moved the failure to another edge. Three changes made the runs
-   longer and stay in the design or bench: PMOS sources instead of kit resistors from VDD in the OTA,
-   estimated wire loads on CLK and RST_N, and KLU with a 2 ns step ceiling in the modulator bench. With
-   all of them, three of the four conversions of a clean-clone ``signoff run`` completed, and the
-   ``mod`` run at typ stopped at cycle 120. Its rows stay pending until this is solved.
+Transient stops with "timestep too small" at clock edges
+   The whole-modulator transient stopped with "timestep too small, trouble with node vdd" at clock
+   edges and during the supply ramp. We found the cause by loading the kit's PSP model through a
+   small shim that printed every evaluation with a terminal beyond 20 V. In the Newton iterations of
+   the failing step, logic nodes sat at -22 V to +50 V, an OTA load node at 940 V and VDD at 25 V.
+   ngspice applies no voltage limiting to OSDI devices, and after a failed Newton step it retries
+   from the diverged iterate rather than from the last accepted point, so one bad iteration at a
+   large step was never recovered. It starts where a node with little capacitance is driven hard
+   across a threshold within one step: the P1 request behind a slow delay node, the cross-coupled
+   non-overlap gates, the NAND stack inside a set-reset latch, weakly held latch nodes, the
+   comparator's floating outputs while its tail was cut, and every gate in weak inversion during the
+   supply ramp. The clock path is now a delay line and plain gates with no loop, every latch node is
+   driven in every phase, the comparator's nodes are pulled high in reset, and the benches ramp the
+   supply in 50 ns. The whole-modulator benches keep Gear integration, reltol = 1e-4 and a 2 ns step
+   ceiling: with reltol = 1e-3, with a 10 ns ceiling, or with 5 fF or 20 fF on every node
+   (``cshunt``), runs at every corner still stopped within 1 to 43 cycles.
+
+Conversions at slow stopped at the P1 and DRV edges
+   In a clean-clone CI run, the ``mod`` run at slow stopped with "timestep too small" at 58.02 us,
+   and three of the six trim conversions at slow with mismatch stopped too (sample 1 in its offset
+   run at 13.29 us, samples 2 and 3 in their trimmed runs at 8.41 us and 45.71 us), while every
+   conversion at typ and fast finished. Three stops came 5 to 6 ns after a CLK rising edge, as P1
+   rose, and two 11 ns after a CLK falling edge, as DRV fell. Both are edges of the DAC's master
+   clock, which was nor(P1, DRV). A copy of the sample 2 deck that saved every node over the last
+   160 ns showed DRV half way down, with its loads (DRV_N, MCLK and the DAC's mux) just starting to
+   move. No driven node was beyond a rail, but several floating ones were. The held storage pairs of
+   res1 sat 0.125 V below VSS in common mode, because each window's NMOS gate falls after its PMOS
+   gate has risen and pushes the last of its charge onto the isolated pair, and they fell another
+   0.1 V as the next window's PMOS gate fell. Stack nodes in the clock generator's gates (``p1_a``,
+   ``w0_b``, ``sa_a``, ``dad_a``) floated at -0.17 to -0.19 V.
+
+   Two hazards were removed. The master closed on the P1 rise, the same instant at which the
+   comparator resolves, and a weak keeper fought its input switch each time it opened. It now closes
+   on the CLK rise, about 5 ns earlier, on the late P2 clock, and its loop is closed through a
+   switch while MCLK is low, as in the slave. In the first version of this change MCLK was nor(CLK,
+   DRV) and opened the master 60 ps after DRV fell, so the slave's node took a 0.13 V step as the
+   master flipped, and the phases bench failed 5 of its 335 checks at fast. MCLK is now nor(CLK,
+   drv_b), with drv_b two gates behind DRV, and every check passes at typ, slow and fast. The
+   floating nodes get a DC path through ``rshunt`` = 1 TOhm on every node: copies of all three trim
+   decks with it ran past their stops, and the same copies without it stopped at the same instants.
+   A held pair of 7 pF then has a time constant of 7 s, so it loses 6e-8 of its charge per cycle,
+   and no node leaks more than 1.3 pA. The shunt alone did not suffice, as ``mod`` at slow with it
+   and the new excitation drivers still stopped at 68.36 us, on a P1 edge. Raising the transient
+   iteration limit (``itl4`` = 100) did not move the sample 2 stop.
+
+   With these changes and the 2 ns ceiling, the next clean-clone CI run finished ``mod`` at typ and
+   fast, ``mod_span``, and the three offset runs and two of the three trimmed runs of the trim bench
+   at slow. ``mod`` at slow stopped again at 96.49 us, 5 ns after a CLK rising edge, and the third
+   trimmed run at slow at 120.32 us. Copies of the ``mod`` deck with a 1 ns ceiling, and with reltol
+   = 5e-5 at 2 ns, both finished all 310 cycles, at about 9 % and 18 % more CPU time (error 0.10 fF
+   with 1 ns). The conversions then ran with a 1 ns ceiling, until the change of the next entry.
+
+CI ran past its 120 minutes
+   The CI run of the commit with the 1 ns ceiling did not end within its 120 minutes: the macro
+   configuration ended, and the run was stopped inside the OTA's configuration, with the res1 and
+   trim configurations not yet started. The trim bench converts twice in a row for each of its nine
+   samples (182 and 310 cycles, 48 to 74 minutes at 5.6 to 9.4 CPU seconds a cycle in the clean-clone run
+   of commit b9211ca), and nine such chains on eight cores put two of them end to end: in that run the
+   four conversions of ``mod`` and ``mod_span`` and four trim samples started first, the next four
+   samples started as ``mod`` ended, and the ninth (fast, sample 3) only at 69 minutes, ending the
+   benches at 118. Two changes. The signoff configurations now run at once (``make -j``, each printed
+   when it ends), so the drawn blocks' configurations use the cores that the last wave leaves free.
+   The uniform 1 ns ceiling gave way to short steps only across the clock cascades: two step-guide
+   sources that drive only their own resistors put simulator breakpoints 3, 2 and 1 ns before each
+   CLK edge and every 1 ns over the 16 ns after it, and the step may grow to 10 ns between them. In
+   full 310-cycle copies of the ``mod`` decks of that clean-clone run (eight copies at once on 8
+   cores) this cost 7.5, 8.1 and 7.1 CPU seconds a cycle at typ, slow and fast, 4 to 7 % less than
+   the 2 ns ceiling of that run and about 13 % less than the 1 ns ceiling (2 ns plus the 9 % measured
+   before), with errors of 0.18, 0.11 and 0.75 fF and plate excursions of 175, 197 and 172
+   mV. The 182-cycle offset run of slow sample 1 finished in 1518 s (1549 s with the 2 ns ceiling).
+   The replica DAC unit, which the bench charges with a 1 ns step in the first 100 ns, reads 250.31
+   fF at typ against 251.41 fF with the 2 ns ceiling. Its step lies before the clock starts, where the
+   step may now grow to 10 ns, and the cause was not traced further. The estimate moves with it, by
+   0.44 % or 1.1 fF at 250 fF.
+
+   Settings that did not hold, each on copies of the same decks: a 10 ns ceiling alone stopped at
+   typ at the CLK rising edge of cycle 29; breakpoints only after the edges stopped at fast at the
+   CLK falling edge of cycle 197, and with reltol = 3e-4 or 1e-3 at typ in cycle 15; with the
+   breakpoints before and after, reltol = 1e-3 stopped at typ in cycle 30, while reltol = 3e-4
+   finished a 60-cycle copy at typ (397 s against 480 s at 1e-4 with breakpoints only after the
+   edges) and was not run at slow or fast; with the 1 ns ceiling, trtol = 20 stopped at slow within
+   3 cycles of the reset's end and trtol = 10 at slow at cycle 197. Every stop came as a clock edge
+   began or about 5 ns after a rising edge, as the delay line's ``ckd`` switched. With ``gmin`` =
+   1e-10 or 1e-9 or ``itl4`` = 40 the trtol = 20 copy stopped at the same instant, and with
+   trapezoidal integration or without ``rshunt`` one cycle later.
+   These are the Newton divergences of the entry above, on steps that the looser settings made longer.
+   The transient's cost itself, 487 MOS and 7 to 8 CPU seconds a cycle against 350 and 1.0, is still
+   open: the breakpoints leave about 500 time points a cycle inside the clock cascades.
+
+Summing nodes 0.22 V below VSS at slow
+   The worst excursion in ``mod`` at slow was res1's GP at -0.222 V, with SUMP itself at -0.214 V, a
+   few ns into P2. It grew with the input (-0.204 V at typ in ``mod_span``, x = -350 fF, against
+   -0.175 V in ``mod``), so it came from the bridge. The excitation drivers' 16 um PMOS and 6 um
+   NMOS delivered x·VREF into the summing nodes in about 6 ns with a 40 uA peak, faster than the
+   first OTA can follow. Output devices of 1 um and 0.3 um by 0.2 um stretch the edge to 16 to 19 ns
+   and halve the peak current, and EXCP settles to 1 mV within 45 to 56 ns of its edge (``phases``).
+   In 86-cycle runs (``--at window=32``) the worst excursion fell from 207 mV to 167 mV at slow and
+   from 207 mV to 175 mV at typ in ``mod_span``, with the same bit streams. These runs were made
+   before the change of the DAC register above.
 
 Decision latch flipped with no comparator event
    With reltol = 1e-3 a large time step landed in the other state of the comparator's SR latch as the
@@ -40,6 +130,40 @@ DAC plate node went to -0.44 V
 
 Clock generator
 ---------------
+
+DAC plates 0.46 V below VSS at the P2 edge
+   The drive plates moved at the P2 rising edge while the summing-side switches changed state, through
+   strong drivers. The decision level now changes on the late P2 edge and the reset level on the late
+   P1 edge, both held through the gaps, and the plate drivers are small, so a 4 ns plate edge keeps
+   the charge current through the 1 um summing-side switch low.
+
+Excitation moved while the summing nodes floated
+   The counter moved EXL in the gap between P1 and P2, when every window is open, so the bridge and
+   the trim plates pushed their charge onto floating summing nodes. EXL is now a latch of the counter
+   that follows it on the late P2 edge, when the windows hold the summing nodes.
+
+Plates moved in the gap once the master opened
+   In the first rework the DAC's master opened at the P1 fall while its slave was still open until the
+   late P2 edge, so the new decision ran through both and moved the plates in the gap. The master now
+   opens only once DRV has fallen (MCLK = nor(P1, DRV)).
+
+Master latch stuck at 0.42 V
+   Two 0.3 um transmission gates in series could not pull the master node past a 0.15 um by 0.5 um
+   keeper. The master now has a single gate on its own clock, and the latch loops are closed through
+   switches rather than weak keepers.
+
+CPH1 pin left open
+   The inverted counter bit that also drives CPH1 was given its own node name, so the pin had no
+   driver and the phases bench read a constant CPH. The node is now CPH1 itself.
+
+Counter input shorted to the delay line
+   The delay line's tap and the counter's bit-1 input were both named d1, so the counter read the
+   delayed clock and stopped in state 1. The taps are now named ckd and DRV.
+
+Comparator resolved balanced inputs in reset
+   In reset both of res2's outputs sit at VCM, and the StrongARM resolved an exactly balanced input
+   every cycle. Its tail is now cut by RST_N, and its internal nodes are pulled high in reset, so that
+   none of them floats.
 
 Non-overlap delay node kicked past the rails
    A long-channel inverter with only gate load set the gap, and the Miller charge of the NOR gate it
@@ -95,6 +219,79 @@ Start-up device half on
    The start-up pull-down was too weak and left the injector partly on. A 40 um long inverter load and a
    4 um by 0.5 um pull-down fixed it.
 
+White noise of 14.3 nV/rtHz, two thirds of it from the sinks and loads
+   The first cut ran its sinks at 100 uA with W/L 40, which left them near weak inversion (0.33 V of
+   gate voltage, gm/I of 13.5) with 1.9 times the pair's gm, and the loads at 50 uA added about as
+   much as the pair. The pair now takes 85 uA a side from a 170 uA tail, the loads 35 uA, and the
+   sinks run at W/L 18 with about 0.2 V of overdrive (gm/I of 9 at typ, 7 at fast). That fits because
+   a 2u/1u booster holds the folding nodes at 0.30 V (fast) to 0.40 V (slow), 35 to 55 mV clear of
+   the saturation voltages of the pair and the sinks at fast. The white input noise at 10 MHz fell to
+   8.4 nV/rtHz at typ and 9.3 nV/rtHz at fast, with the pair carrying about half of the power
+   (ota bench, .noise estimate).
+
+Booster loads as loud as the input pair
+   A first resizing put the folding nodes at 0.36 V at fast, which left the input pair 21 mV into
+   triode. Its output conductance (117 uS) then sat on the folding node, and the booster load's noise
+   current reached the output with a gain of about G_fold/gm_b = 3, as much as the pair's own noise
+   at every frequency. Lowering the folding nodes by 60 mV fixed it.
+
+Common-mode refresh 17 mV off the sinks' gate voltage
+   MB0 and MB2 were single 2 um fingers against 5.5 um fingers in the sinks, and the narrow-width
+   shift of the threshold moved the gate voltage the sinks need 17 mV below VBN, which the SC CMFB
+   turns into the same output common-mode error. MB0, MB2 and the sinks now share one 3 um finger,
+   and CMC sits within 0.2 mV of VBN.
+
+Replica cascode in triode at slow
+   With the folding nodes at 0.40 V at slow, the 46 um R2 left VCP at 0.37 V, below F2, so MB3 could
+   not hold F2 at the folding-node voltage and the refresh level moved. R2 is now 34 um and MB3 is a
+   wide 0.5 um device, which keeps F2 within 1 mV of the folding nodes. The loads keep about 30 mV
+   above their saturation voltage at slow and fast.
+
+Loop crossover at 23 MHz
+   Doubling the pair's gm doubled the loop crossover, and the OTA noise term grows with it. Two
+   mirrored 1.6 pF capacitors between the outputs bring it to 10.5 to 11.8 MHz. A capacitor between the
+   outputs loads the differential mode only, so the CMFB loop does not slow down.
+
+Settling tail from the CMFB switched capacitors
+   The first cut left 0.27 mV of the 0.4 V step at the end of P2 at slow. Slewing was over after
+   15 ns, and the tail was a slow wave of about 0.5 mV over the rest of P2. The 0.5 pF switched
+   capacitors of the CMFB reach the outputs through minimum transmission gates, whose resistance at
+   slow makes a pole-zero doublet between 2 and 10 MHz worth 7 % of the load. The open-loop gain times
+   frequency rose by 6.4 % from 1 to 10 MHz (ota bench at slow), stayed flat with ten times wider
+   switches or without the capacitors, and the tail vanished from a copy of the settle bench with the
+   wider switches. Ideal VBP and VCP did not change the tail, so neither the bias nor the booster
+   caused it. The compensation capacitors now cut the doublet's share to about 3 %. Three times wider
+   switches were tried and dropped, because the value at the end of P2 then stood 0.4 mV off the
+   value at the end of P1. The new OTA settles in 152 ns at slow, most of it slewing at 35 uA
+   a side into the larger load.
+
+Ringing after slewing at slow
+   The remaining ring after slewing (about 40 mV of overshoot at slow) comes from the storage pair's
+   output-side transmission gates in res1. Their resistance and the storage capacitor put a pole near
+   the loop crossover at slow. A copy of the settle bench with four times wider switches in res1 did
+   not ring. res1 is unchanged.
+
+Start-up edge stopped the settle bench
+   With 33.5 um compensation capacitors, the settle bench stopped at typ with "timestep too small,
+   trouble with node vdd" at the CLK edge at 2.34 us, during reset. 33 um and 47 um ran through, as
+   did the design without them. This is the time-step failure described above, and it may return with
+   any change.
+
+Settling at fast misses by a step between the phases (open)
+   At fast, the output settles within 90 ns, but its value at the end of the next P1 differs from the
+   value at the end of P2 by 0.36 mV, more than 0.05 % of the step (0.23 mV). The first-cut OTA shows
+   the same step (0.41 mV), so it comes from the phase change in the resonator, not from the OTA. The
+   settling row is held at slow only, where the step is below 0.1 mV.
+
+Noise estimate 0.3 dB short at fast (open)
+   At fast and 85 C the estimate is 78.1 dB against 78.4 dB. Thermal noise of the switched
+   capacitors alone is -82.9 dBc, the released pair -84.4 dBc and the OTA -86.1 dBc. The released-pair
+   term grew because the OTA's own load at the release (sense and compensation capacitors) raises C_L
+   from about 3 pF to 8.8 pF, but removing the compensation doubles the crossover and costs more in the
+   OTA term. Note that the budget's own exact terms at 85 C (2.2 pF, C_L = 3 pF, 9.5 nV/rtHz, 12 MHz)
+   add up to 78.2 dB, not 78.4 dB, so the row needs a smaller load at the release or less switched
+   capacitance, which lie outside the OTA.
+
 Trim array and measurement
 --------------------------
 
@@ -104,3 +301,131 @@ Charge sum of the trim bench was wrong
 
 Empty table read as a missing code
    Tcl splits an empty file into no lines. Both readers check for an empty file first.
+
+Drawn core
+----------
+
+These were met while drawing trim, res1 and ota with ``layout/core.py`` and simulating their
+extracted netlists.
+
+Trim step grew after extraction
+   With the first unit pattern the largest step at slow was 7.64 fF against 6.77 fF on the
+   schematic, at the major carry. Extraction adds about 0.25 fF to each unit through the coupling
+   of its plate to the band above it, and that share differed from bit to bit by up to 20 %. Units
+   beside the ring couple about 0.1 fF less, and the first pattern put every bit-2 unit there. A
+   spare slot shorted to its band also coupled about 0.4 fF into each neighbour. The spare slots now
+   keep only their plate, tied to VSS, and the edge columns are shared by bits 5, 4 and 3. The
+   largest step at slow is 6.95 fF.
+
+DAC sides of res1 differed by 1 %
+   The Metal3 lines that collect the capacitor plates were ordered by first use, so the D1P line ran
+   beside the GN line and coupled 7 fF into the other side's summing plate. The spread of the four
+   DAC-to-storage ratios was 1.1 to 1.4 %. The summing-side lines and the drive lines are now
+   grouped apart with VSS between them, and the spread is 0.1 to 0.5 %.
+
+Metal5 ring too close to the storage plates
+   The Metal5 plate under the dummy ring of res1 was drawn 0.6 um too far inwards and came within
+   0.2 um of the capacitor plates (M5.b, and M5.f for plates over 5 um wide). It now ends where the
+   dummies' own plates end, 0.8 um from the capacitors.
+
+Floating gates on the 0.15 um switches
+   The kit's NMOS PCell ends the gate of a 0.15 um device 0.105 um below its dog-bone active instead
+   of 0.18 um, so the gate bar below the fingers missed it and LVS found two floating gates in the
+   OTA. The bar now always reaches the fingers.
+
+Metal1 area on the smallest devices
+   The Via1 landing on a 0.3 um strip covered only 0.086 um² (M1.d asks 0.09). The landings are now
+   0.34 um tall.
+
+CMFB error of the extracted OTA
+   With tracks and trunks in order of first use, P2 ran beside CMC and coupled 10.5 fF into it, and
+   the static output common-mode error of the ``cmfb`` bench rose from 0.05 % to 4.7 % of the kick at
+   typ (6.8 % at slow). The OTA now gives its tracks, trunks and capacitor lines explicit orders that
+   keep CMC, Y, RP and RN between quiet nets and set the phases apart with empty tracks. The error is
+   0.33 % at typ, 0.40 % at slow and 0.70 % at fast, against 1 %.
+
+res1 settling on the first drawn OTA
+   At slow, the ``settle`` bench leaves res1 0.23 mV from its settled value at the end of P2,
+   against the 0.2 mV (0.05 %) that the row allows, while the schematic OTA leaves 0.14 mV. The
+   output keeps creeping by about 1 mV over 100 ns through P2 and the following P1. With all wiring
+   capacitance of the extracted OTA removed from the netlist it settles in 156.5 ns. It also settles
+   with only the capacitance between signal nets removed (that to the rails kept), or with only the
+   capacitance on OUTP, OUTN, INP and INN removed. Removing the wiring of any one other group
+   (folding nodes, booster gates, bias nodes, CMFB nodes, or everything to the rails) does not help.
+   Symmetric track orders brought the residue from 1.25 mV to 0.23 mV. The reworked OTA has since
+   replaced that one (see below).
+
+res1 ratio bench read the pairs short
+   The first version of ``res1_ratio`` gave each output step 34 ns and reconnected pair 2 at another
+   output level than the one it was released at. The output-side switches take about 15 ns a time
+   constant with 7 pF at typ, and more at slow, so pair 2 read 3.7 to 6.5 pF instead of 7 pF. Each
+   step now has 500 ns, and a pair is switched only while the outputs sit at VCM. The meters are read
+   from a uniform grid, because meas results came out in steps of 0.01 once the leakage at fast and
+   85 C had taken the meters near 1500.
+
+Conversions on the extracted core ran out of time
+   With the layout keys in ``signoff/ardiq.toml``, the ``mod_span`` run at typ had not finished after
+   its 50 minutes. Over 40 cycles the extracted trim, res1 and ota, with about 1,500 wiring
+   capacitors, cost 9.9 CPU seconds a cycle against 5.7 on the schematics, so a 310-cycle run needs
+   about 55 minutes. The macro configuration therefore simulates the OTA schematic and only the
+   extracted trim and res1, at about 6 CPU seconds a cycle, and ``signoff/ota.toml`` judges the drawn
+   OTA on its own. The device count and the step settings stay open, as for the schematic.
+
+Latch-up distance in the reworked tail
+   The reworked tail devices (340 um in 34 fingers) are 47 um long, so the middle of the current
+   source lay 24 um from the taps at its ends, and LU.a (at most 20 um from p+ active to a well tie)
+   failed. A device in an n-well that is wider than 36 um now gets one more tap above its middle
+   finger, which adds 1.7 um to the height of its row.
+
+CMFB error of the reworked OTA
+   Drawn with the first OTA's orders, the extracted OTA gave a ``cmfb`` error of 0.39 % at typ,
+   0.50 % at slow and 0.95 % at fast, against 0.13, 0.17 and 0.56 % on the schematic. Copies of the
+   fast run with single wiring capacitors removed from the extracted netlist traced 0.33 % of it to
+   0.45 fF from P2 onto CMC, most of it where MY2's gate stub runs beside its CMC strip. MY2 now has
+   Y on that strip. P2 then couples 0.62 fF into Y instead, which moves the offset the other way, and
+   the error fell to 0.25 % at typ, 0.22 % at slow and 0.19 % at fast. With the orders of the next
+   entry it is 0.29 %, 0.25 % and 0.14 %. Note that the offset now rests on a coupling of well under
+   1 fF, which any change near MY2 can move.
+
+Cross-side coupling on the longer capacitor lines
+   The compensation pair makes the capacitor lines about 230 um long. In the first OTA's order CMC
+   lay one track from RN and took 10 fF from it against 0.1 fF from RP, and in the cascode and load
+   rows GP lay one track from OUTN and took 5 fF from the other side's output. Neither moved a row, but
+   both broke the symmetry of the two sides. The lines now put RP, Y and RN between the outputs, each
+   beside its own side, with CMC beside VSS alone, and GP and GN sit between quiet nets in both rows.
+
+res1 settling on the extracted core
+   With the reworked OTA drawn, the ``settle`` bench at slow leaves res1 0.69 mV from its settled
+   value at the end of P2, against the 0.2 mV that the row allows. Runs with single blocks taken
+   from the extracted netlists or the schematics place the step in res1. The runs with none and with
+   all three blocks extracted are ``signoff sim`` runs, the others are copies of its deck.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Extracted blocks
+        - Settling at slow
+      * - none
+        - 141.8 ns
+      * - ota
+        - 143.1 ns
+      * - ota, trim
+        - 143.8 ns
+      * - ota, res1
+        - not reached, 0.68 mV left
+      * - trim, res1
+        - not reached, 0.62 mV left
+      * - ota, trim, res1
+        - not reached, 0.69 mV left
+      * - res1
+        - stopped with "timestep too small" at 1.57 us
+
+   The drawn OTA adds at most 0.07 mV, so the step lay in res1. Its Metal3 tracks and Metal4 trunks
+   followed the order of first use, which put the W0 track beside SUMP (2.4 fF, against 0.3 fF from
+   W0 to SUMN), B1P beside SUMN (3.5 fF) and OUTP one track from SUMN (2.1 fF). Each window edge
+   therefore put a different charge on the two summing nodes. The tracks, trunks and lines under the
+   arrays now mirror about the summing nodes, with the windows, phases and drive lines several tracks
+   away. Every coupling from a window, phase or reset line to SUMP is now within 0.01 fF of the same
+   coupling to SUMN, and the largest is 0.77 fF (P2). The ``settle`` bench at slow, with trim and res1
+   extracted, settles in 144.2 ns (``signoff sim signoff/ardiq.toml settle --corner slow``), and the
+   spread of DAC1 over storage fell from 0.57 % to 0.41 % at fast.

@@ -3,11 +3,11 @@
 .subckt ardiq VDD VSS VREF VCM CLK RST_N T6 T5 T4 T3 T2 T1 T0 EXCP EXCN SUMP SUMN BS CPH1 CPH0
 
 * phases, counter and windows
-Xclkgen CLK RST_N P1 P1_N P2 P2_N DRV W0 W0_N W1 W1_N W2 W2_N W3 W3_N
-+ SA SA_N SB SB_N DA DA_N DB DB_N RST EXL CPH1 CPH0 VDD VSS clkgen
+Xclkgen CLK RST_N P1 P1_N P2 P2_N DRV DRV_N W0 W0_N W1 W1_N W2 W2_N W3 W3_N
++ SA SA_N SB SB_N DA DB DAD DAD_N DBD DBD_N MCLK MCLK_N RST EXL EXL_N CPH1 CPH0 VDD VSS clkgen
 
 * excitation and trim
-Xexc EXL EXCP EXCN VDD VSS VREF exc
+Xexc EXL EXL_N EXCP EXCN VDD VSS VREF exc
 Xtrim T6 T5 T4 T3 T2 T1 T0 EXL SUMP SUMN VDD VSS VREF trim
 
 * first resonator
@@ -15,13 +15,13 @@ Xres1 SUMP SUMN Y1P Y1N D1P D1N P2 P2_N W0 W0_N W1 W1_N W2 W2_N W3 W3_N RST RST_
 Xota1 SUMP SUMN Y1P Y1N VCM P1 P1_N P2 P2_N IB1 VDD VSS ota
 
 * second resonator
-Xres2 Y1P Y1N S2P S2N Y2P Y2N D2P D2N P2 P2_N SA SA_N SB SB_N DA DA_N DB DB_N
+Xres2 Y1P Y1N S2P S2N Y2P Y2N D2P D2N P2 P2_N SA SA_N SB SB_N DA DB DAD DAD_N DBD DBD_N
 + W0 W0_N W1 W1_N W2 W2_N W3 W3_N RST RST_N VCM VDD VSS res2
 Xota2 S2P S2N Y2P Y2N VCM P1 P1_N P2 P2_N IB2 VDD VSS ota
 
 * quantizer and feedback
-Xcomp Y2P Y2N P1 DEC VDD VSS comp
-Xdac DEC P1 DRV RST_N D1P D1N D2P D2N BS VDD VSS VREF dac
+Xcomp Y2P Y2N P1 RST_N DEC VDD VSS comp
+Xdac DEC MCLK MCLK_N DRV DRV_N D1P D1N D2P D2N BS VDD VSS VREF dac
 Xbias IB1 IB2 VDD VSS bias
 
 * supply decoupling, 5 pF

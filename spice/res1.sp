@@ -54,12 +54,8 @@ XM26 GN P2 SUMN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58
 XM27 GP P2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM28 GN P2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* bottom-plate parasitics, about 5 % of each storage capacitor, estimated
-* They also give each floating pair a defined common mode, which the simulator needs between uses.
-XP1 B1P VSS cparasitic c=350f
-XP2 B1N VSS cparasitic c=350f
-XP3 B2P VSS cparasitic c=350f
-XP4 B2N VSS cparasitic c=350f
+* The bottom-plate and wiring parasitics come from the drawn layout (layout/core.py), extracted by
+* signoff, so this schematic carries none of its own.
 
 * reset of the summing nodes
 * Every window is on during reset, so these two also clear both pairs and short the outputs together.

@@ -1,5 +1,5 @@
 * res2: second double-delay resonator network around ota
-.subckt res2 Y1P Y1N SUMP SUMN OUTP OUTN D2P D2N P2 P2_N SA SA_N SB SB_N DA DA_N DB DB_N
+.subckt res2 Y1P Y1N SUMP SUMN OUTP OUTN D2P D2N P2 P2_N SA SA_N SB SB_N DA DB DAD DAD_N DBD DBD_N
 + W0 W0_N W1 W1_N W2 W2_N W3 W3_N RST RST_N VCM VDD VSS
 
 * storage pairs, 3.5 pF per side per path
@@ -42,6 +42,7 @@ XM23 B2N W3 OUTP VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.5
 XM24 B2N W3_N OUTP VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * sampling pair A: y1 on P1 (SA), delivered on the next P2 of the same parity (DA)
+* The plates are shorted on the late copy (DAD), once DA and the window hold the summing side.
 * The P capacitor samples Y1N, so the delivered charge is +Cs*y1p and y2 moves against y1.
 * Shorting the two sampled plates on delivery cancels the common mode of y1 without a VCM switch.
 * 1.75 pF with 250 fF of DAC2 per side sets b2 = Cd2*C1/(Cs*0.5 pF) = 2.
@@ -55,8 +56,8 @@ XM35 GAP SA VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58
 XM36 GAN SA VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM37 GAP DA SUMP VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM38 GAN DA SUMN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM39 SAP DA SAN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM40 SAP DA_N SAN VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM39 SAP DAD SAN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM40 SAP DAD_N SAN VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * sampling pair B
 XS2P GBP SBP cap_cmim w=34.1u l=34.1u
@@ -69,8 +70,8 @@ XM45 GBP SB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58
 XM46 GBN SB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM47 GBP DB SUMP VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM48 GBN DB SUMN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM49 SBP DB SBN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM50 SBP DB_N SBN VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM49 SBP DBD SBN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM50 SBP DBD_N SBN VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * DAC2, one 250 fF unit per side
 XD1 GP D2P cap_cmim w=12.85u l=12.85u

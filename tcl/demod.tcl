@@ -210,3 +210,24 @@ proc demod::run {folder} {
     dict create d $d estimate_ff $estimate \
         error_ff [expr {abs($estimate - [dict get $parameters x_ff])}] cdac_ff $cdac
 }
+
+# CPU seconds a simulated clock cycle, from the analysis time that ngspice's "rusage time"
+# writes to the run's log and the cycle count in mod.par
+proc demod::cost {folder} {
+    variable number
+    set parameters [read_parameters [file join $folder mod.par]]
+    if {![dict exists $parameters cycles] || [dict get $parameters cycles] <= 0} {
+        error "$folder/mod.par: no positive cycles"
+    }
+    set log [textfile::read_nonempty [file join $folder run.log] {ngspice log}]
+    set found [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)\s*$} $log]
+    if {[llength $found] != 2} {
+        error "$folder/run.log: expected one analysis time, found [expr {[llength $found] / 2}]"
+    }
+    set seconds [lindex $found 1]
+    if {![regexp $number $seconds] || $seconds <= 0} {
+        error "$folder/run.log: analysis time '$seconds' is not a positive number"
+    }
+    return [expr {double($seconds) / [dict get $parameters cycles]}]
+}
+

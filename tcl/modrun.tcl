@@ -18,6 +18,16 @@ proc modrun::code_pins {code} {
     return [list 0 $code]
 }
 
+# baseline imbalance near +-200 fF from a mismatch seed
+# Odd seeds give a positive imbalance and even ones a negative, and the magnitude steps by 9 fF
+# with the seed, so a trim with a dead or reversed sign leaves about 200 fF.
+proc modrun::imbalance {seed} {
+    if {![string is integer -strict $seed] || $seed < 0} {
+        error "bad seed: '$seed'"
+    }
+    return [expr {($seed % 2 ? 1 : -1) * (200 - 9 * ($seed % 3))}]
+}
+
 # nearest code that cancels an offset, with TRIM6 = 1 subtracting
 proc modrun::nearest_code {offset_ff unit_ff} {
     if {![string is double -strict $offset_ff] || ![string is double -strict $unit_ff] || $unit_ff <= 0} {
@@ -25,6 +35,34 @@ proc modrun::nearest_code {offset_ff unit_ff} {
     }
     set steps [expr {round(-$offset_ff / $unit_ff)}]
     return [expr {max(-63, min(63, $steps))}]
+}
+
+# worst plate excursion beyond the rails that a conversion's log prints, in mV
+proc modrun::excursion {log} {
+    set lines [regexp -all -inline -line {^plate_excursion_mv\M.*$} $log]
+    if {[llength $lines] != 1} {
+        error "expected one plate_excursion_mv line, found [llength $lines]"
+    }
+    set line [lindex $lines 0]
+    if {![regexp {^plate_excursion_mv = (\S+)\s*$} $line -> value] || ![regexp $demod::number $value] || $value < 0} {
+        error "garbled plate excursion: $line"
+    }
+    return $value
+}
+
+# largest plate excursion over several conversions
+proc modrun::worst_excursion {results} {
+    if {[llength $results] == 0} {
+        error "no conversions"
+    }
+    set worst 0.0
+    foreach result $results {
+        if {![dict exists $result excursion_mv]} {
+            error "a conversion has no plate excursion"
+        }
+        set worst [expr {max($worst, [dict get $result excursion_mv])}]
+    }
+    return $worst
 }
 
 proc modrun::write_deck {path title params temp} {
@@ -50,12 +88,16 @@ proc modrun::write_deck {path title params temp} {
 }
 
 # one conversion in its own folder, returns the demodulated result
-proc modrun::convert {folder x_ff imbalance_ff code {temp ""}} {
+# window is the number of cycles in the demodulation window.
+proc modrun::convert {folder x_ff imbalance_ff code window {temp ""}} {
+    if {![string is integer -strict $window] || $window < 2 || $window % 2} {
+        error "bad window: '$window'"
+    }
     lassign [code_pins $code] sign magnitude
     file mkdir $folder
     set deck [file join $folder run.sp]
     write_deck $deck "Ardiq conversion, x = $x_ff fF, code $code" \
-        [list x_ff=$x_ff imbalance_ff=$imbalance_ff trim_sign=$sign trim_mag=$magnitude] $temp
+        [list x_ff=$x_ff imbalance_ff=$imbalance_ff trim_sign=$sign trim_mag=$magnitude window=$window] $temp
 
     set here [pwd]
     cd $folder
@@ -69,6 +111,7 @@ proc modrun::convert {folder x_ff imbalance_ff code {temp ""}} {
         error "ngspice reported an error in $folder: $line"
     }
     set result [demod::run $folder]
+    dict set result excursion_mv [excursion $log]
     set parameters [demod::read_parameters [file join $folder mod.par]]
     if {![dict exists $parameters cunit_ff]} {
         error "no cunit_ff in $folder/mod.par"

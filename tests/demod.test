@@ -250,8 +250,13 @@ proc run_post {folder} {
     list $status $output
 }
 
-test demod-4.1 {post script prints the four figures only} -body {
-    lassign [run_post $positive] status output
+test demod-4.1 {post script prints the four figures and the cost only} -body {
+    set folder [file join $scratch withlog]
+    file mkdir $folder
+    file copy -force [file join $positive mod.dat] $folder
+    write_file $folder mod.par "[parameter_text 250 32 256]\ncycles 310"
+    write_file $folder run.log "No. of Data Rows : 1000\nTotal analysis time (seconds) = 620.0\nidd_ua = 590"
+    lassign [run_post $folder] status output
     set names {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = [-0-9.]+$} $line -> name]} {
@@ -259,12 +264,52 @@ test demod-4.1 {post script prints the four figures only} -body {
         }
     }
     list $status $names [llength [split $output \n]]
-} -result {0 {d estimate_ff error_ff cdac_ff} 4}
+} -result {0 {d estimate_ff error_ff cdac_ff cpu_s_per_cycle} 5}
 
 test demod-4.2 {post script fails on a missing file} -body {
     lassign [run_post [file join $scratch nowaves]] status output
     list $status [string match "demod: no waveform file at *" $output] [string match *=* $output]
 } -result {1 1 0}
+
+# cost a cycle
+proc cost_run {name log {cycles 310}} {
+    set folder [file join $::scratch $name]
+    write_file $folder mod.par "[parameter_text 250 32 256]\ncycles $cycles"
+    if {$log ne ""} {
+        write_file $folder run.log $log
+    }
+    return $folder
+}
+
+test demod-5.1 {cost is the analysis time over the cycles} -body {
+    list [demod::cost [cost_run cost1 "Total analysis time (seconds) = 620.0" 310]] \
+        [demod::cost [cost_run cost2 "x\nTotal analysis time (seconds) = 155\ny" 155]]
+} -result {2.0 1.0}
+
+test demod-5.2 {post script prints the cost from the log} -body {
+    set folder [file join $scratch withcost]
+    file mkdir $folder
+    file copy -force [file join $positive mod.dat] $folder
+    write_file $folder mod.par "[parameter_text 250 32 256]\ncycles 100"
+    write_file $folder run.log "Total analysis time (seconds) = 50"
+    lassign [run_post $folder] status output
+    list $status [regexp -line {^cpu_s_per_cycle = 0\.500$} $output]
+} -result {0 1}
+
+test demod-5.3 {a missing log, a missing or doubled time and a garbled time all fail} -body {
+    list [catch {demod::cost [cost_run nolog ""]}] \
+        [catch {demod::cost [cost_run notime "No. of Data Rows : 10"]}] \
+        [catch {demod::cost [cost_run twotimes "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2"]}] \
+        [catch {demod::cost [cost_run garbledtime "Total analysis time (seconds) = 1.2.3"]}] \
+        [catch {demod::cost [cost_run zerotime "Total analysis time (seconds) = 0"]}]
+} -result {1 1 1 1 1}
+
+test demod-5.4 {mod.par without cycles fails} -body {
+    set folder [file join $scratch nocycles]
+    write_file $folder mod.par [parameter_text 250 32 256]
+    write_file $folder run.log "Total analysis time (seconds) = 5"
+    demod::cost $folder
+} -returnCodes error -match glob -result {*no positive cycles*}
 
 file delete -force $scratch
 cleanupTests

@@ -39,4 +39,93 @@ test pins-range {codes beyond 63 and garbage fail} -body {
     list [catch {modrun::code_pins 64}] [catch {modrun::code_pins -64}] [catch {modrun::code_pins 1.5}]
 } -result {1 1 1}
 
+# imbalance from the seed
+test imbalance-known {seeds give the documented imbalances, with the sign from odd or even} -body {
+    list [modrun::imbalance 1] [modrun::imbalance 2] [modrun::imbalance 3] [modrun::imbalance 0]
+} -result {191 -182 200 -200}
+
+test imbalance-differs {neighbouring seeds give unequal imbalances of opposite sign} -body {
+    set a [modrun::imbalance 4]
+    set b [modrun::imbalance 5]
+    list [expr {$a * $b < 0}] [expr {abs($a) != abs($b)}]
+} -result {1 1}
+
+test imbalance-bad-seed {a missing, empty or garbled seed fails instead of falling back} -body {
+    list [catch {modrun::imbalance {}}] [catch {modrun::imbalance x7}] [catch {modrun::imbalance 1.5}] \
+        [catch {modrun::imbalance -3}]
+} -result {1 1 1 1}
+
+test convert-bad-window {an odd, tiny or garbled window fails before any simulation} -body {
+    list [catch {modrun::convert /nonexistent 0 0 0 127}] [catch {modrun::convert /nonexistent 0 0 0 0}] \
+        [catch {modrun::convert /nonexistent 0 0 0 abc}]
+} -result {1 1 1}
+
+# The trim bench run as signoff runs it, with its environment set here; no folder exists,
+# so a bench that went past its seed would fail later with another message.
+proc run_trim_bench {seed} {
+    set names {SIGNOFF_SEED SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
+    set saved {}
+    foreach name $names {
+        lappend saved [info exists ::env($name)] [expr {[info exists ::env($name)] ? $::env($name) : ""}]
+    }
+    unset -nocomplain ::env(SIGNOFF_SEED)
+    if {$seed ne "unset"} {
+        set ::env(SIGNOFF_SEED) $seed
+    }
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        set ::env($name) /nonexistent
+    }
+    set failed [catch {exec [info nameofexecutable] [file join $::root benches trim.tcl]} output]
+    foreach name $names {had value} $saved {
+        if {$had} {
+            set ::env($name) $value
+        } else {
+            unset -nocomplain ::env($name)
+        }
+    }
+    return [list $failed $output]
+}
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+test trim-bench-no-seed {the trim bench fails when the seed is not set} -body {
+    lassign [run_trim_bench unset] failed output
+    list $failed [string match *SIGNOFF_SEED* $output]
+} -result {1 1}
+
+test trim-bench-garbled-seed {the trim bench fails on a garbled seed} -body {
+    lassign [run_trim_bench 3x] failed output
+    list $failed [string match {*bad seed*} $output]
+} -result {1 1}
+
+# plate excursion from a conversion's log
+test excursion-known {the figure is read from the log line, not from the measurements around it} -body {
+    modrun::excursion "lowest = -2.24e-01 at= 8.40e-06\nplate_excursion_mv = 224.005\nidd_ua = 512.2\n"
+} -result 224.005
+
+test excursion-zero {a conversion within the rails reads 0} -body {
+    modrun::excursion "plate_excursion_mv = 0\n"
+} -result 0
+
+test excursion-missing {a log without the figure, or with two, fails} -body {
+    list [catch {modrun::excursion "idd_ua = 512.2\n"}] \
+        [catch {modrun::excursion "plate_excursion_mv = 1.0\nplate_excursion_mv = 2.0\n"}]
+} -result {1 1}
+
+test excursion-garbled {a garbled or negative figure fails} -body {
+    list [catch {modrun::excursion "plate_excursion_mv = abc\n"}] \
+        [catch {modrun::excursion "plate_excursion_mv = -3.0\n"}] \
+        [catch {modrun::excursion "plate_excursion_mv =\n"}]
+} -result {1 1 1}
+
+test worst-excursion-order {the larger of unequal figures wins in either order} -body {
+    set low [dict create excursion_mv 150.5]
+    set high [dict create excursion_mv 224.0]
+    list [modrun::worst_excursion [list $low $high]] [modrun::worst_excursion [list $high $low]]
+} -result {224.0 224.0}
+
+test worst-excursion-missing {a conversion without the figure, or no conversion, fails} -body {
+    list [catch {modrun::worst_excursion [list [dict create excursion_mv 1.0] [dict create estimate_ff 2.0]]}] \
+        [catch {modrun::worst_excursion {}}]
+} -result {1 1}
+
 cleanupTests
