@@ -2,16 +2,16 @@
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 RUNS := $(CONFIGS:signoff/%.toml=run-%)
 
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-CORE := signoff/trim.toml signoff/res1.toml signoff/ota.toml
-
-.PHONY: $(RUNS) typ corners drift crossings test unit signoff gds core pictures trim sndr datasheet clean
+.PHONY: $(RUNS) typ corners cost drift crossings test unit signoff trim sndr datasheet clean
 
 typ:
 	signoff sim signoff/ardiq.toml mod --corner typ
 
 corners:
 	for corner in typ slow fast; do signoff sim signoff/ardiq.toml mod --corner $$corner || exit 1; done
+
+cost:
+	signoff run sweeps/cost.toml
 
 drift:
 	signoff sim sweeps/drift.toml drift --corner typ
@@ -26,23 +26,13 @@ unit:
 
 # Every configuration runs at once, each printed whole when it ends. The macro's conversions take
 # most of the time, and in their last wave most cores are free for the drawn blocks.
-signoff: gds
+signoff:
 	$(MAKE) --no-print-directory -j $(words $(RUNS)) -O $(RUNS)
 
 $(RUNS): run-%:
 	signoff run signoff/$*.toml
 
-# drawn core, written to build/core
-gds:
-	$(KLAYOUT) -r layout/core.py
-
-core: gds
-	for config in $(CORE); do signoff run $$config || exit 1; done
-
-pictures: gds
-	$(KLAYOUT) -r layout/picture.py
-
-trim sndr datasheet:
+core trim sndr datasheet:
 	@echo "make $@: not built yet in this release"; exit 1
 
 clean:

@@ -1,5 +1,5 @@
 Ardiq whole modulator on transistors, x = +250 fF
-.param x_ff=250 imbalance_ff=0 trim_sign=0 trim_mag=0 window=256
+.param x_ff=250 imbalance_ff=0 trim_sign=0 trim_mag=0 window=128
 .include spice/ardiq.sp
 .include benches/modulator.inc
 .end

@@ -53,7 +53,8 @@ en injn 0 vin 0 -0.5
 
 * kit capacitors on their own, for their values at this corner
 * Same sizes as the storage capacitor (res1), the sampling capacitor (res2), the CMFB sense capacitor
-* and one compensation capacitor (ota), one DAC unit (res1) and one trim unit (trim).
+* and one compensation capacitor (ota), one DAC unit (res1) and one trim unit (trim). They must follow
+* those blocks, because the noise estimate takes its capacitors from here.
 vqf qf 0 pwl(0 0 5n 0 6n 1)
 xqf qf 0 cap_cmim w=68.3u l=68.3u
 vqs qs 0 pwl(0 0 5n 0 6n 1)
@@ -61,7 +62,7 @@ xqs qs 0 cap_cmim w=34.1u l=34.1u
 vqe qe 0 pwl(0 0 5n 0 6n 1)
 xqe qe 0 cap_cmim w=25.5u l=25.5u
 vqc qc 0 pwl(0 0 5n 0 6n 1)
-xqc qc 0 cap_cmim w=33u l=33u
+xqc qc 0 cap_cmim w=36u l=36u
 vqd qd 0 pwl(0 0 5n 0 6n 1)
 xqd qd 0 cap_cmim w=12.85u l=12.85u
 vqu qu 0 pwl(0 0 5n 0 6n 1)

@@ -65,7 +65,9 @@ while code le 63
   let value = floor(magnitude / 32) * vddlevel
   alter vt5 dc = value
 
-  tran 0.5n 25n
+  * The plates move over about 15 ns, and in the modulator they have the rest of P2, about
+  * 170 ns, to settle.
+  tran 0.5n 160n
 
   * charge through the edge
   let n = length(time)

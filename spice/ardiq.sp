@@ -28,7 +28,8 @@ Xbias IB1 IB2 VDD VSS bias
 XDEC VDD VSS cap_cmim w=57.6u l=57.6u
 
 * estimated wire loads
-* Summing nodes run from the pads past the trim array to res1, so they carry the most wire.
+* Summing nodes run from the pads past the trim array to res1, so they carry the most wire. The phases
+* and windows run the length of both resonators.
 XW1 SUMP VSS cparasitic c=60f
 XW2 SUMN VSS cparasitic c=60f
 XW3 S2P VSS cparasitic c=20f
@@ -47,4 +48,45 @@ XW15 EXCP VSS cparasitic c=50f
 XW16 EXCN VSS cparasitic c=50f
 XW17 CLK VSS cparasitic c=100f
 XW18 RST_N VSS cparasitic c=50f
+XW19 P1_N VSS cparasitic c=80f
+XW20 P2_N VSS cparasitic c=80f
+XW21 W0 VSS cparasitic c=40f
+XW22 W0_N VSS cparasitic c=40f
+XW23 W1 VSS cparasitic c=40f
+XW24 W1_N VSS cparasitic c=40f
+XW25 W2 VSS cparasitic c=40f
+XW26 W2_N VSS cparasitic c=40f
+XW27 W3 VSS cparasitic c=40f
+XW28 W3_N VSS cparasitic c=40f
+XW29 SA VSS cparasitic c=20f
+XW30 SA_N VSS cparasitic c=20f
+XW31 SB VSS cparasitic c=20f
+XW32 SB_N VSS cparasitic c=20f
+XW33 DA VSS cparasitic c=20f
+XW34 DB VSS cparasitic c=20f
+XW35 DAD VSS cparasitic c=20f
+XW36 DAD_N VSS cparasitic c=20f
+XW37 DBD VSS cparasitic c=20f
+XW38 DBD_N VSS cparasitic c=20f
+XW39 DRV VSS cparasitic c=20f
+XW40 DRV_N VSS cparasitic c=20f
+XW41 MCLK VSS cparasitic c=20f
+XW42 MCLK_N VSS cparasitic c=20f
+XW43 RST VSS cparasitic c=40f
+XW44 EXL VSS cparasitic c=20f
+XW45 EXL_N VSS cparasitic c=10f
+XW46 DEC VSS cparasitic c=10f
+XW47 IB1 VSS cparasitic c=20f
+XW48 IB2 VSS cparasitic c=20f
+XW49 BS VSS cparasitic c=20f
+XW50 CPH1 VSS cparasitic c=20f
+XW51 CPH0 VSS cparasitic c=20f
+XW52 T6 VSS cparasitic c=10f
+XW53 T5 VSS cparasitic c=10f
+XW54 T4 VSS cparasitic c=10f
+XW55 T3 VSS cparasitic c=10f
+XW56 T2 VSS cparasitic c=10f
+XW57 T1 VSS cparasitic c=10f
+XW58 T0 VSS cparasitic c=10f
+XW59 VCM VSS cparasitic c=50f
 .ends ardiq

@@ -30,4 +30,13 @@ XMP4 IB2 NB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20
 XMS1 X VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMS2 X NA VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMS3 NB X VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* wire loads
+* NB runs to all four PMOS gates and the start-up pull-down.
+XW1 NA VSS cparasitic c=3f
+XW2 D2 VSS cparasitic c=1f
+XW3 RS VSS cparasitic c=2f
+XW4 G VSS cparasitic c=2f
+XW5 NB VSS cparasitic c=5f
+XW6 X VSS cparasitic c=2f
 .ends bias

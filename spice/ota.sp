@@ -2,72 +2,70 @@
 .subckt ota INP INN OUTP OUTN VCM P1 P1_N P2 P2_N IREF VDD VSS
 
 * bias from IREF
-* IREF diode, one finger of a sink, sets VBN for the sinks and the CMFB refresh.
 * MB0, MB2 and the sinks share one 3u finger, because a narrower diode finger put the sinks' gate
-* 17 mV off the refresh level (ota bench, typ, schematic).
+* 17 mV off the refresh level. Every current below is a whole number of these units (10 uA) or of
+* the 10u PMOS finger (5 uA). The kit's PSP model carries far less current in a single finger wider
+* than about 15u, so no finger here is wider than 10u.
 XMB0 IREF IREF VSS VSS sg13_lv_nmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
 * PMOS master branch, 10 uA
-* MB2 copies one sink finger and MB7 copies a booster, so MB2 sits at the folding-node voltage like
+* MB2 copies a sink finger and MB7 copies a booster, so MB2 sits at the folding-node voltage like
 * the sinks. The refresh level is then the gate voltage the sinks need, which keeps the settled output
-* common mode on VCM without mismatch.
+* common mode on VCM.
 XMB2 F2 IREF VSS VSS sg13_lv_nmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 * short and wide, since its drain (VCP) sits only 25 mV above F2 at slow
 XMB3 VCP G7 F2 VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XMB7 G7 F2 VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMR7 G7 VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-* 34u drops about 0.16 V at 10 uA. 46u left MB3 in triode at slow, where F2 fell 40 mV below the
-* folding nodes and the refresh level with it.
+XMB7 G7 F2 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMR7 G7 VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
+* 34u drops about 0.16 V at 10 uA. 46u left MB3 in triode at slow.
 XR2 VBP VCP VSS rppd w=0.5u l=34u
-* cascoded diode, the unit of every PMOS source below (10u fingers)
+* cascoded diode, the unit of every PMOS source below
 XMB5 VBP VCP F3 VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
 XMB4 F3 VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
 
-* tail, 170 uA
+* tail, 130 uA
 * The cascode keeps the tail current independent of the supply, which the CMFB cannot trim out.
-XMT TC VBP VDD VDD sg13_lv_pmos w=340u l=1u ng=34 as=52.2p ad=49.3p ps=370.44u pd=349.86u
-XMTC TAIL VCP TC VDD sg13_lv_pmos w=340u l=0.5u ng=34 as=52.2p ad=49.3p ps=370.44u pd=349.86u
+XMT TC VBP VDD VDD sg13_lv_pmos w=260u l=1u ng=26 as=40.6p ad=37.7p ps=288.1u pd=267.5u
+XMTC TAIL VCP TC VDD sg13_lv_pmos w=260u l=0.5u ng=26 as=40.6p ad=37.7p ps=288.1u pd=267.5u
 
-* input pair, 85 uA each
-* Most of the current goes here, so the pair carries about half of the noise. Wells on VDD, so that
-* the body effect lifts TAIL above the folding nodes. 0.4u keeps the gate at about 0.32 pF a side
-* (ota bench) against 0.48 pF at 0.5u for the same white noise.
-XM1 FP INP TAIL VDD sg13_lv_pmos w=100u l=0.4u ng=10 as=17.4p ad=14.5p ps=123.48u pd=102.9u
-XM2 FN INN TAIL VDD sg13_lv_pmos w=100u l=0.4u ng=10 as=17.4p ad=14.5p ps=123.48u pd=102.9u
+* input pair, 65 uA each
+* Short and wide for gm per current: at 0.25u and 160u the pair runs at a gm/I of about 19 at fast
+* against 13 at 0.4u and 100u, with less gate capacitance (0.29 pF a side). 0.15u gained a little more
+* but left the pair in triode at fast. Wells on VDD, so that the body effect lifts TAIL above the
+* folding nodes.
+XM1 FP INP TAIL VDD sg13_lv_pmos w=160u l=0.25u ng=16 as=26.1p ad=23.2p ps=185.2u pd=164.6u
+XM2 FN INN TAIL VDD sg13_lv_pmos w=160u l=0.25u ng=16 as=26.1p ad=23.2p ps=185.2u pd=164.6u
 
-* sinks, 120 uA each, gates on the CMFB node
-* W/L 18 for about 0.2 V of overdrive, which cuts their gm per current by a third against the first
-* cut. They fit because the folding nodes now sit at 0.30 to 0.40 V.
-XMSP FP CMC VSS VSS sg13_lv_nmos w=36u l=2u ng=12 as=6.09p ad=5.22p ps=46.06u pd=39.48u
-XMSN FN CMC VSS VSS sg13_lv_nmos w=36u l=2u ng=12 as=6.09p ad=5.22p ps=46.06u pd=39.48u
+* sinks, 100 uA each, gates on the CMFB node
+* Ten units for the pair's 65 uA and the load's 35 uA. Another count leaves the output common mode
+* off VCM by tens of mV, since the refresh level assumes this ratio.
+XMSP FP CMC VSS VSS sg13_lv_nmos w=30u l=2u ng=10 as=5.22p ad=4.35p ps=39.48u pd=32.9u
+XMSN FN CMC VSS VSS sg13_lv_nmos w=30u l=2u ng=10 as=5.22p ad=4.35p ps=39.48u pd=32.9u
 
 * regulated NMOS cascodes, 35 uA each
-* A single-transistor booster per side holds the folding node at its own gate-source voltage and
-* multiplies the cascode gain. 2u/1u sets that level between the input pair and the sinks: at fast
-* both keep 35 to 55 mV above their saturation voltage (ota bench, schematic).
+* 10 uA a booster. Their noise reaches the output through the folding node's conductance, and at
+* 5 uA they carried a tenth of the OTA's white noise.
 XMCP OUTP GP FP VSS sg13_lv_nmos w=20u l=1u ng=10 as=3.48p ad=2.9p ps=27.48u pd=22.9u
 XMCN OUTN GN FN VSS sg13_lv_nmos w=20u l=1u ng=10 as=3.48p ad=2.9p ps=27.48u pd=22.9u
-XMBP GP FP VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMBN GN FN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-* About 5 uA a booster from one finger of the PMOS unit. Kit resistors from VDD here made the
-* whole-modulator transient stop at clock edges, so the booster loads are PMOS sources.
-XMRBP GP VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-XMRBN GN VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XMBP GP FP VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMBN GN FN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* Kit resistors from VDD here made the whole-modulator transient stop at clock edges, so the booster
+* loads are PMOS sources.
+XMRBP GP VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
+XMRBN GN VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
 
 * PMOS loads, 35 uA each
-* Less current here means less load noise, but the output slews at 35 uA per side, which takes most
-* of the first 70 ns of P2 (settle bench, slow).
+* The output slews at 35 uA a side. At 20 uA the slewing took the whole P2 at slow.
 XMLP SP VBP VDD VDD sg13_lv_pmos w=70u l=1u ng=7 as=11.6p ad=11.6p ps=82.32u pd=82.32u
 XMLN SN VBP VDD VDD sg13_lv_pmos w=70u l=1u ng=7 as=11.6p ad=11.6p ps=82.32u pd=82.32u
 XMQP OUTP VCP SP VDD sg13_lv_pmos w=70u l=0.5u ng=7 as=11.6p ad=11.6p ps=82.32u pd=82.32u
 XMQN OUTN VCP SN VDD sg13_lv_pmos w=70u l=0.5u ng=7 as=11.6p ad=11.6p ps=82.32u pd=82.32u
 
-* compensation, 1.6 pF each between the outputs
-* The pair's gm doubled, so the load must double too to keep the loop crossover under 12 MHz. Between
-* the outputs it loads the differential mode only, at a quarter of the area of capacitors to ground.
-* The two are mirrored so that both outputs carry the same bottom plate.
-XCC1 OUTP OUTN cap_cmim w=33u l=33u
-XCC2 OUTN OUTP cap_cmim w=33u l=33u
+* compensation, 2 pF each between the outputs
+* Sets the loop crossover under 12 MHz at fast. Between the outputs it loads the differential mode
+* only. The two are mirrored so that both outputs carry the same bottom plate.
+XCC1 OUTP OUTN cap_cmim w=36u l=36u
+XCC2 OUTN OUTP cap_cmim w=36u l=36u
 
 * CMFB sense capacitors, 1 pF each
 * Large against the switch charge, which moves the output common mode by q/C
@@ -80,8 +78,7 @@ XCRN RN Y cap_cmim w=18u l=18u
 
 * refresh from VCM and VBN on P1
 * Small switches, since their charge is most of what remains of the common-mode error. VCM needs a
-* transmission gate: a lone PMOS refreshed so slowly at slow and cold that the CMFB was still 0.5 mV
-* off after 56 cycles (cmfb bench, slow at 1.32 V, schematic).
+* transmission gate: a lone PMOS refreshed too slowly at slow and cold.
 XMRP RP P1_N VCM VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMRP2 RP P1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMRN RN P1_N VCM VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -90,11 +87,30 @@ XMY1 Y P1 IREF VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.
 
 * share with the sense capacitors on P2
 * Transmission gates, since the outputs swing from 0.35 to 0.85 V. Their resistance and the 0.5 pF
-* form a pole-zero doublet near 5 MHz that settles with a time constant of tens of ns (see
-* doc/failures.rst). The compensation capacitors shrink its share of the load to about 3 %.
+* form a pole-zero doublet near 5 MHz. The compensation capacitors keep its share of the load small.
 XMOP1 RP P2 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMOP2 RP P2_N OUTP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMON1 RN P2 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMON2 RN P2_N OUTN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMY2 Y P2 CMC VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+
+* wire loads
+* Inner nodes of the stacks 1 fF. VBP and VCP run to every PMOS source and cascode.
+XW1 F2 VSS cparasitic c=1f
+XW2 F3 VSS cparasitic c=1f
+XW3 TC VSS cparasitic c=1f
+XW4 SP VSS cparasitic c=1f
+XW5 SN VSS cparasitic c=1f
+XW6 G7 VSS cparasitic c=2f
+XW7 VBP VSS cparasitic c=10f
+XW8 VCP VSS cparasitic c=10f
+XW9 TAIL VSS cparasitic c=5f
+XW10 FP VSS cparasitic c=5f
+XW11 FN VSS cparasitic c=5f
+XW12 GP VSS cparasitic c=3f
+XW13 GN VSS cparasitic c=3f
+XW14 CMC VSS cparasitic c=5f
+XW15 RP VSS cparasitic c=2f
+XW16 RN VSS cparasitic c=2f
+XW17 Y VSS cparasitic c=2f
 .ends ota

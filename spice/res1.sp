@@ -49,13 +49,25 @@ XD1 GP D1P cap_cmim w=12.85u l=12.85u
 XD2 GP D1P cap_cmim w=12.85u l=12.85u
 XD3 GN D1N cap_cmim w=12.85u l=12.85u
 XD4 GN D1N cap_cmim w=12.85u l=12.85u
-XM25 GP P2 SUMP VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM26 GN P2 SUMN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM25 GP P2 SUMP VSS sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u ; 0.5 pC in 10 ns, so its drop adds little to the summing node's dip
+XM26 GN P2 SUMN VSS sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XM27 GP P2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM28 GN P2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* The bottom-plate and wiring parasitics come from the drawn layout (layout/core.py), extracted by
-* signoff, so this schematic carries none of its own.
+* bottom-plate parasitics, about 5 % of each storage capacitor, estimated
+* They also give each floating pair a defined common mode, which the simulator needs between uses.
+XP1 B1P VSS cparasitic c=350f
+XP2 B1N VSS cparasitic c=350f
+XP3 B2P VSS cparasitic c=350f
+XP4 B2N VSS cparasitic c=350f
+
+* estimated wire loads
+XW1 A1P VSS cparasitic c=10f
+XW2 A1N VSS cparasitic c=10f
+XW3 A2P VSS cparasitic c=10f
+XW4 A2N VSS cparasitic c=10f
+XW5 GP VSS cparasitic c=10f
+XW6 GN VSS cparasitic c=10f
 
 * reset of the summing nodes
 * Every window is on during reset, so these two also clear both pairs and short the outputs together.

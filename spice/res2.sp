@@ -93,6 +93,18 @@ XP6 SAN VSS cparasitic c=90f
 XP7 SBP VSS cparasitic c=90f
 XP8 SBN VSS cparasitic c=90f
 
+* estimated wire loads
+XW1 A1P VSS cparasitic c=5f
+XW2 A1N VSS cparasitic c=5f
+XW3 A2P VSS cparasitic c=5f
+XW4 A2N VSS cparasitic c=5f
+XW5 GP VSS cparasitic c=5f
+XW6 GN VSS cparasitic c=5f
+XW7 GAP VSS cparasitic c=5f
+XW8 GAN VSS cparasitic c=5f
+XW9 GBP VSS cparasitic c=5f
+XW10 GBN VSS cparasitic c=5f
+
 * reset of the summing nodes
 XM29 SUMP RST VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM30 SUMN RST VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u

@@ -1,100 +1,94 @@
 * trim: signed binary offset trim, 63 units of 6 fF a side
 .subckt trim T6 T5 T4 T3 T2 T1 T0 EXL SUMP SUMN VDD VSS VREF
 
-* enable inverters, minimum size since the T pins are static
-XMN0 e0n T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMP0 e0n T0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN1 e1n T1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMP1 e1n T1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN2 e2n T2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMP2 e2n T2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN3 e3n T3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMP3 e3n T3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN4 e4n T4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMP4 e4n T4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN5 e5n T5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMP5 e5n T5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN6 t6n T6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMP6 t6n T6 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* sign select, php = T6 ? EXL : not EXL, phn = not php
+XMS1 exl_n EXL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS2 exl_n EXL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMS3 t6_n T6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS4 t6_n T6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMS5 php t6_n exl_n VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; php carries about 30 fF of gates and wire
+XMS6 php T6 exl_n VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMS7 php T6 EXL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMS8 php t6_n EXL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMS9 phn php VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMS10 phn php VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* EXL inverter, 1u/2u for the four mux gates it drives
-XMNX exln EXL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMPX exln EXL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* plate drivers, a NAND of Tk and the phase for each plate, from VREF
+* The two NANDs of a bit share their footer, since only one of them pulls down at a time. A
+* disabled bit holds both plates at VREF through XMEk, so its units inject no charge. The wells
+* are on VDD, which stays above VREF.
+* The drivers of bits 3 to 5 are long, so that their plates move over about the 15 ns of the
+* bridge's edge and the trim's charge cancels the baseline's as it arrives. With 1 ns plates, a
+* +200 fF baseline trimmed by code -33 took res1's GP 227 mV below VSS at typ, and 148 mV with
+* these. The small plates cannot be slowed as much, because a long gate couples its own
+* edge onto a plate of a few fF, so bits 0 to 2 are only as long as keeps that kick below 50 mV.
+* bit 0
+XMUP0 dp0 php VREF VDD sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDP0 dp0 php m0 VSS sg13_lv_nmos w=0.15u l=0.35u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMUN0 dn0 phn VREF VDD sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDN0 dn0 phn m0 VSS sg13_lv_nmos w=0.15u l=0.35u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMF0 m0 T0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XME0 dp0 T0 dn0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* bit 1
+XMUP1 dp1 php VREF VDD sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDP1 dp1 php m1 VSS sg13_lv_nmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMUN1 dn1 phn VREF VDD sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDN1 dn1 phn m1 VSS sg13_lv_nmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMF1 m1 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XME1 dp1 T1 dn1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* bit 2
+XMUP2 dp2 php VREF VDD sg13_lv_pmos w=0.15u l=1.1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDP2 dp2 php m2 VSS sg13_lv_nmos w=0.15u l=1.1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMUN2 dn2 phn VREF VDD sg13_lv_pmos w=0.15u l=1.1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDN2 dn2 phn m2 VSS sg13_lv_nmos w=0.15u l=1.1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMF2 m2 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XME2 dp2 T2 dn2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* bit 3
+XMUP3 dp3 php VREF VDD sg13_lv_pmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDP3 dp3 php m3 VSS sg13_lv_nmos w=0.15u l=2.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMUN3 dn3 phn VREF VDD sg13_lv_pmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDN3 dn3 phn m3 VSS sg13_lv_nmos w=0.15u l=2.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMF3 m3 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XME3 dp3 T3 dn3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* bit 4
+XMUP4 dp4 php VREF VDD sg13_lv_pmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDP4 dp4 php m4 VSS sg13_lv_nmos w=0.15u l=1.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMUN4 dn4 phn VREF VDD sg13_lv_pmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDN4 dn4 phn m4 VSS sg13_lv_nmos w=0.15u l=1.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMF4 m4 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XME4 dp4 T4 dn4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* bit 5
+XMUP5 dp5 php VREF VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDP5 dp5 php m5 VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMUN5 dn5 phn VREF VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDN5 dn5 phn m5 VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMF5 m5 T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XME5 dp5 T5 dn5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
-* sign mux, P phase: phpn = not(t6n.EXL + T6.exln)
-* stacks of two at 2u and 4u, each mux drives six plate drivers
-XMAP1 pa1 t6n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMAP2 phpn EXL pa1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMAP3 pa2 T6 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMAP4 phpn exln pa2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMAP5 pb1 t6n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMAP6 pb1 EXL VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMAP7 phpn T6 pb1 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMAP8 phpn exln pb1 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-
-* sign mux, N phase: phnn = not(t6n.exln + T6.EXL), sized as above
-XMAN1 na1 t6n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMAN2 phnn exln na1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMAN3 na2 T6 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMAN4 phnn EXL na2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMAN5 nb1 t6n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMAN6 nb1 exln VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMAN7 phnn T6 nb1 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMAN8 phnn EXL nb1 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-
-* plate drivers, NOR2(enable_N, phase_N) from VREF
-* Series PMOS at 4u and NMOS at 1u take the 32-unit plate (192 fF) to 0.1 % of VREF within
-* 3.6 ns of the EXL edge at slow (trim_array code 63, schematic). Their PMOS bulks are at
-* VREF, so they need an n-well of their own in layout.
-XMDP0a sp0 e0n VREF VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDP0b dp0 phpn sp0 VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDP0c dp0 e0n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDP0d dp0 phpn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDP1a sp1 e1n VREF VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDP1b dp1 phpn sp1 VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDP1c dp1 e1n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDP1d dp1 phpn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDP2a sp2 e2n VREF VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDP2b dp2 phpn sp2 VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDP2c dp2 e2n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDP2d dp2 phpn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDP3a sp3 e3n VREF VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDP3b dp3 phpn sp3 VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDP3c dp3 e3n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDP3d dp3 phpn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDP4a sp4 e4n VREF VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDP4b dp4 phpn sp4 VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDP4c dp4 e4n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDP4d dp4 phpn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDP5a sp5 e5n VREF VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDP5b dp5 phpn sp5 VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDP5c dp5 e5n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDP5d dp5 phpn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-
-XMDN0a sn0 e0n VREF VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDN0b dn0 phnn sn0 VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDN0c dn0 e0n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDN0d dn0 phnn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDN1a sn1 e1n VREF VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDN1b dn1 phnn sn1 VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDN1c dn1 e1n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDN1d dn1 phnn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDN2a sn2 e2n VREF VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDN2b dn2 phnn sn2 VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDN2c dn2 e2n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDN2d dn2 phnn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDN3a sn3 e3n VREF VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDN3b dn3 phnn sn3 VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDN3c dn3 e3n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDN3d dn3 phnn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDN4a sn4 e4n VREF VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDN4b dn4 phnn sn4 VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDN4c dn4 e4n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDN4d dn4 phnn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDN5a sn5 e5n VREF VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDN5b dn5 phnn sn5 VREF sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMDN5c dn5 e5n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDN5d dn5 phnn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* wire loads
+* A plate runs to every unit of its bit across the common-centroid array.
+XW1 exl_n VSS cparasitic c=2f
+XW2 t6_n VSS cparasitic c=2f
+XW3 php VSS cparasitic c=8f
+XW4 phn VSS cparasitic c=8f
+XW5 m0 VSS cparasitic c=1f
+XW6 m1 VSS cparasitic c=1f
+XW7 m2 VSS cparasitic c=1f
+XW8 m3 VSS cparasitic c=1f
+XW9 m4 VSS cparasitic c=1f
+XW10 m5 VSS cparasitic c=1f
+XW11 dp0 VSS cparasitic c=3f
+XW12 dn0 VSS cparasitic c=3f
+XW13 dp1 VSS cparasitic c=4f
+XW14 dn1 VSS cparasitic c=4f
+XW15 dp2 VSS cparasitic c=5f
+XW16 dn2 VSS cparasitic c=5f
+XW17 dp3 VSS cparasitic c=8f
+XW18 dn3 VSS cparasitic c=8f
+XW19 dp4 VSS cparasitic c=12f
+XW20 dn4 VSS cparasitic c=12f
+XW21 dp5 VSS cparasitic c=20f
+XW22 dn5 VSS cparasitic c=20f
 
 * 6.0 fF units (1.95u square), top plate on the summing node
 * 1 unit, bit 0, side P

@@ -4,33 +4,73 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. tcl demod.tcl]
 source [file join [file dirname [info script]] .. tcl modrun.tcl]
 
-# nearest code
+# nearest code on bit weights
+# A nominal 6 fF unit on both signs, and an array whose positive bits are 5 % heavy.
+set nominal [dict create pos {6.0 12.0 24.0 48.0 96.0 192.0} neg {-6.0 -12.0 -24.0 -48.0 -96.0 -192.0}]
+set heavy [dict create pos {6.3 12.6 25.2 50.4 100.8 201.6} neg {-6.0 -12.0 -24.0 -48.0 -96.0 -192.0}]
+
 test nearest-positive-offset {a positive offset takes a negative code} -body {
-    modrun::nearest_code 100.0 6.0
+    modrun::nearest_code 100.0 $nominal
 } -result -17
 
 test nearest-negative-offset {a negative offset takes a positive code} -body {
-    modrun::nearest_code -100.0 6.0
+    modrun::nearest_code -100.0 $nominal
 } -result 17
 
 test nearest-rounds {half a unit or more rounds up, less rounds down} -body {
-    list [modrun::nearest_code 8.9 6.0] [modrun::nearest_code 9.1 6.0] [modrun::nearest_code 2.9 6.0]
+    list [modrun::nearest_code 8.9 $nominal] [modrun::nearest_code 9.1 $nominal] [modrun::nearest_code 2.9 $nominal]
 } -result {-1 -2 0}
 
-test nearest-unit-scales {a larger unit at the slow corner gives a smaller code} -body {
-    list [modrun::nearest_code 200.0 6.0] [modrun::nearest_code 200.0 6.6]
-} -result {-33 -30}
+test nearest-weights-scale {heavier bits give a smaller code, on their own sign only} -body {
+    list [modrun::nearest_code -200.0 $nominal] [modrun::nearest_code -200.0 $heavy] \
+        [modrun::nearest_code 200.0 $heavy]
+} -result {33 32 -33}
 
 test nearest-clamps {beyond the range the code stops at 63} -body {
-    list [modrun::nearest_code 1000.0 6.0] [modrun::nearest_code -1000.0 6.0]
+    list [modrun::nearest_code 1000.0 $nominal] [modrun::nearest_code -1000.0 $nominal]
 } -result {-63 63}
 
-test nearest-bad-unit {a zero or garbled unit fails} -body {
-    list [catch {modrun::nearest_code 10.0 0.0}] [catch {modrun::nearest_code 10.0 abc}] \
-        [catch {modrun::nearest_code {} 6.0}]
+test nearest-bad-weights {missing, short or garbled weights and a garbled offset fail} -body {
+    list [catch {modrun::nearest_code 10.0 {pos {6 12}}}] [catch {modrun::nearest_code 10.0 abc}] \
+        [catch {modrun::nearest_code {} $nominal}]
 } -result {1 1 1}
 
-# code to pins
+# bit weights from the charge run
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] modrun-[pid]]
+file mkdir $scratch
+proc weight_file {name lines} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+set table {{1 6.1} {2 12.2} {4 24.4} {8 48.8} {16 97.6} {32 195.2}
+    {-1 -5.9} {-2 -11.8} {-4 -23.6} {-8 -47.2} {-16 -94.4} {-32 -188.8}}
+
+test weights-known {each bit reads its own line, both signs} -body {
+    set weights [modrun::read_weights [weight_file known.dat [lmap row $table {join $row " "}]]]
+    list [lindex [dict get $weights pos] 5] [lindex [dict get $weights neg] 0]
+} -result {195.2 -5.9}
+
+test weights-missing {a missing code or file fails} -body {
+    list [catch {modrun::read_weights [weight_file short.dat [lmap row [lrange $table 1 end] {join $row " "}]]}] \
+        [catch {modrun::read_weights [file join $scratch none.dat]}]
+} -result {1 1}
+
+test weights-wrong-sign {a bit that trims the wrong way fails} -body {
+    set rows [lmap row $table {join $row " "}]
+    lset rows 3 "8 -48.8"
+    catch {modrun::read_weights [weight_file sign.dat $rows]} message
+    set message
+} -match glob -result {*code 8 trims -48.80 fF, the wrong sign}
+
+test weights-garbled {a garbled line fails} -body {
+    set rows [lmap row $table {join $row " "}]
+    lset rows 0 "1 six"
+    catch {modrun::read_weights [weight_file garbled.dat $rows]}
+} -result 1
+
 test pins-sign {TRIM6 is set for negative codes only} -body {
     list [modrun::code_pins 17] [modrun::code_pins -17] [modrun::code_pins 0]
 } -result {{0 17} {1 17} {0 0}}
@@ -128,4 +168,5 @@ test worst-excursion-missing {a conversion without the figure, or no conversion,
         [catch {modrun::worst_excursion {}}]
 } -result {1 1}
 
+file delete -force $scratch
 cleanupTests
