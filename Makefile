@@ -2,13 +2,16 @@
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 RUNS := $(CONFIGS:signoff/%.toml=run-%)
 
-.PHONY: $(RUNS) typ corners cost drift crossings test unit signoff trim sndr datasheet clean
+.PHONY: $(RUNS) typ corners ceilings cost drift crossings test unit signoff trim sndr datasheet clean
 
 typ:
 	signoff sim signoff/ardiq.toml mod --corner typ
 
 corners:
 	for corner in typ slow fast; do signoff sim signoff/ardiq.toml mod --corner $$corner || exit 1; done
+
+ceilings:
+	tclsh sweeps/ceilings.tcl
 
 cost:
 	signoff run sweeps/cost.toml

@@ -3,7 +3,6 @@ Ardiq cost of 20 conversion cycles after reset, x = +250 fF
 .include spice/ardiq.sp
 .include benches/trim_pins.inc
 .include benches/macro.inc
-.option klu
 
 .csparam tstop={reset_end+20*ts}
 .csparam treset={reset_end}

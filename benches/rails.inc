@@ -4,7 +4,6 @@
 .include macro.inc
 
 .param cycles=81
-.option klu
 
 .csparam tstop={cycles*ts}
 

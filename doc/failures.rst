@@ -283,17 +283,61 @@ Settling at fast misses by a step between the phases (open)
    the same step (0.41 mV), so it comes from the phase change in the resonator, not from the OTA. The
    settling row is held at slow only, where the step is below 0.1 mV.
 
-Noise estimate 0.3 dB short at fast (open)
-   At fast and 85 C the estimate is 78.1 dB against 78.4 dB. Thermal noise of the switched
-   capacitors alone is -82.9 dBc, the released pair -84.4 dBc and the OTA -86.1 dBc. The released-pair
-   term grew because the OTA's own load at the release (sense and compensation capacitors) raises C_L
-   from about 3 pF to 8.8 pF, but removing the compensation doubles the crossover and costs more in the
-   OTA term. Note that the budget's own exact terms at 85 C (2.2 pF, C_L = 3 pF, 9.5 nV/rtHz, 12 MHz)
-   add up to 78.2 dB, not 78.4 dB, so the row needs a smaller load at the release or less switched
-   capacitance, which lie outside the OTA.
+Noise estimate 0.15 dB short at fast (open)
+   At fast and 85 C the estimate is 78.25 dB against 78.4 dB. Thermal noise of the switched
+   capacitors alone is -82.9 dBc, the released pair -84.3 dBc and the OTA -87.2 dBc. Note that the
+   budget's own exact terms at 85 C (2.2 pF, C_L = 3 pF, 9.5 nV/rtHz, 12 MHz) add up to 78.2 dB, so
+   the row needs a smaller load at the release or less switched capacitance, which lie outside the
+   OTA. Three attempts are recorded. The first reworked OTA gave 9.27 nV/rtHz and 78.11 dB. The
+   second (a 160u/0.25u pair, 10 uA boosters, 130 uA tail, 100 uA sinks) gives 8.49 nV/rtHz and
+   78.25 dB. The third tried pair sizes from 128u to 240u, current moved from the loads to the tail
+   and more compensation: the best variant that still settles at slow gives 78.27 dB, and variants up
+   to 78.34 dB slewed through the end of P2 at slow. At a fixed output load the OTA term does not
+   move with gm, because the noise falls as 1/gm while f_c rises with it, and the sinks and loads
+   (about 40 % of the noise power) cannot get more overdrive with the inputs at VSS. A recycling
+   folded cascode worked out by hand gives 1.5 times the gm but needs 1.5 times the capacitance to
+   hold f_c, which costs as much in the released-pair term.
+
+Output common mode 24 mV low after the tail was cut
+   The switched-capacitor CMFB refreshes to the level that the sinks' unit ratio implies, so cutting
+   the tail without recounting the sinks left the outputs 24 mV below VCM. The sinks now carry exactly
+   the pair and load currents in whole 10 uA units.
+
+CMFB error grew when the boosters were doubled
+   Doubling the boosters to 4u while their replica stayed at 2u raised the CMFB error at fast from
+   0.55 % to 0.92 %, because single NMOS fingers of different widths do not scale in proportion. The
+   replica now copies the booster exactly.
+
+Output slewed through P2 with less load current
+   With 20 uA in the PMOS loads, to cut their noise, the output slewed through the whole of P2 at
+   slow, since the CMFB holds the pull-down side to twice the load current. The loads keep 35 uA.
 
 Trim array and measurement
 --------------------------
+
+Trim plates kicked the summing nodes
+   The trim's plates moved in under 1 ns while the bridge's charge arrives over about 15 ns. With the
+   baseline trimmed to zero, the trim's charge reached the summing nodes before the first OTA could
+   answer, and res1's DAC plate went to -227 mV and SUMP to -197 mV at typ. The drivers of bits 3 to 5
+   are now long-channel, so their plates move at the bridge's pace, and the same run gives -148 mV and
+   -121 mV. Bits 0 to 2 keep short drivers, because a long gate kicks a plate of a few fF too hard.
+
+Trim drivers ran away during the supply ramp
+   At reltol = 1e-3 the first iterates beyond the rails, at 22 ns into the ramp, were in the old
+   trim's bit-0 plate drivers, with plates at 5.4 V. They sat behind sign-mux stacks whose inner
+   nodes had no wire load, and behind 4 um PMOS with wells on VREF. The array now drives each plate
+   with one NAND of its bit and the phase, from VREF with VDD wells, and every net carries a wire load.
+   No trim or exc device is then the first to leave the rails.
+
+Long footers on the trim pins kicked their inner node
+   A first cut with footers up to 20 um long put the footer's inner node 0.57 V above VDD during the
+   ramp, through the footer's gate capacitance onto a node of about 2 fF. The footers are minimum
+   length, and the slow devices sit at the plates, whose capacitance swamps the gate coupling.
+
+Excitation gate nets thrown in the iterates
+   The 1 um and 2 um fast devices of exc's gate drivers threw their 1 to 2 fF gate nets more than 2 V
+   beyond the rails in the Newton iterates at each EXL edge. With 0.3 um and 0.6 um devices and 3 fF
+   of wire on each gate net no iterate leaves the rails, and the excitation edges are unchanged.
 
 Charge sum of the trim bench was wrong
    Summing saved source currents missed up to 2 fF on the fast plate edges. Each holding source now

@@ -48,33 +48,33 @@ XW15 EXCP VSS cparasitic c=50f
 XW16 EXCN VSS cparasitic c=50f
 XW17 CLK VSS cparasitic c=100f
 XW18 RST_N VSS cparasitic c=50f
-XW19 P1_N VSS cparasitic c=80f
-XW20 P2_N VSS cparasitic c=80f
-XW21 W0 VSS cparasitic c=40f
-XW22 W0_N VSS cparasitic c=40f
-XW23 W1 VSS cparasitic c=40f
-XW24 W1_N VSS cparasitic c=40f
-XW25 W2 VSS cparasitic c=40f
-XW26 W2_N VSS cparasitic c=40f
-XW27 W3 VSS cparasitic c=40f
-XW28 W3_N VSS cparasitic c=40f
-XW29 SA VSS cparasitic c=20f
-XW30 SA_N VSS cparasitic c=20f
-XW31 SB VSS cparasitic c=20f
-XW32 SB_N VSS cparasitic c=20f
+XW19 P1_N VSS cparasitic c=40f
+XW20 P2_N VSS cparasitic c=60f
+XW21 W0 VSS cparasitic c=60f
+XW22 W0_N VSS cparasitic c=60f
+XW23 W1 VSS cparasitic c=60f
+XW24 W1_N VSS cparasitic c=60f
+XW25 W2 VSS cparasitic c=60f
+XW26 W2_N VSS cparasitic c=60f
+XW27 W3 VSS cparasitic c=60f
+XW28 W3_N VSS cparasitic c=60f
+XW29 SA VSS cparasitic c=30f
+XW30 SA_N VSS cparasitic c=30f
+XW31 SB VSS cparasitic c=30f
+XW32 SB_N VSS cparasitic c=30f
 XW33 DA VSS cparasitic c=20f
 XW34 DB VSS cparasitic c=20f
 XW35 DAD VSS cparasitic c=20f
 XW36 DAD_N VSS cparasitic c=20f
 XW37 DBD VSS cparasitic c=20f
 XW38 DBD_N VSS cparasitic c=20f
-XW39 DRV VSS cparasitic c=20f
-XW40 DRV_N VSS cparasitic c=20f
-XW41 MCLK VSS cparasitic c=20f
-XW42 MCLK_N VSS cparasitic c=20f
-XW43 RST VSS cparasitic c=40f
-XW44 EXL VSS cparasitic c=20f
-XW45 EXL_N VSS cparasitic c=10f
+XW39 DRV VSS cparasitic c=15f
+XW40 DRV_N VSS cparasitic c=15f
+XW41 MCLK VSS cparasitic c=15f
+XW42 MCLK_N VSS cparasitic c=15f
+XW43 RST VSS cparasitic c=60f
+XW44 EXL VSS cparasitic c=40f
+XW45 EXL_N VSS cparasitic c=20f
 XW46 DEC VSS cparasitic c=10f
 XW47 IB1 VSS cparasitic c=20f
 XW48 IB2 VSS cparasitic c=20f
