@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 RUNS := $(CONFIGS:signoff/%.toml=run-%)
 
-.PHONY: $(RUNS) typ corners ceilings cost drift crossings test unit signoff trim sndr datasheet clean
+.PHONY: $(RUNS) typ corners ceilings cost residual drift crossings test unit signoff trim sndr datasheet clean
 
 typ:
 	signoff sim signoff/ardiq.toml mod --corner typ
@@ -15,6 +15,9 @@ ceilings:
 
 cost:
 	signoff run sweeps/cost.toml
+
+residual:
+	signoff run sweeps/residual.toml
 
 drift:
 	signoff sim sweeps/drift.toml drift --corner typ

@@ -66,10 +66,11 @@ CB2 ep sn {c0-x_total/2}
 CB3 en sp {c0-x_total/2}
 CB4 en sn {c0+x_total/2}
 
-* transient tolerance of the whole-macro runs
-* Every node stays within the rails (rails bench), so the Newton iterates stay near the solution and
-* the looser tolerance of 1e-3 holds. The block benches keep signoff's 1e-4.
-.option reltol=1e-3 klu
+* KLU, with signoff's reltol = 1e-4
+* At reltol = 1e-3 the accepted points stay within the rails too, but about half of the conversions
+* stopped, a few ns after a CLK rising edge or where the first OTA's boosters leave saturation at the
+* end of slewing, so the whole-macro runs keep the tighter tolerance.
+.option klu
 
 XDUT vdd 0 vref vcm clk rst_n t6 t5 t4 t3 t2 t1 t0 excp excn sump sumn bs cph1 cph0 ardiq
 

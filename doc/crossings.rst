@@ -71,11 +71,10 @@ most two simulations ran at once. The six block benches ran at all four crossing
 The whole-modulator benches (``mod``, ``mod_span`` and ``trim``) were not run, and neither was
 ``make crossings`` as a whole, since it repeats exactly these runs.
 
-These runs predate the smaller excitation drivers, the DAC register that closes on the CLK rise, the
-MCLK path of the clock generator and the 1 TOhm shunt that ``sweeps/crossings.toml`` now sets, as
-``signoff/ardiq.toml`` does. The ``ota``, ``cmfb``, ``bias`` and ``trim_array`` benches hold none
-of the changed blocks. The ``settle`` and ``phases`` benches do, and they have not been run again
-at the crossings, so their figures below are for the earlier blocks.
+These runs were made on an earlier netlist. Since then the clock generator, the comparator, the
+trim array, the excitation drivers and the OTA have been rebuilt, and none of the runs below has
+been repeated on them, so every figure here is for the earlier blocks. The crossings are to be run
+again on this netlist, with ``edges`` and ``rails`` added, before the corners count as closed.
 
 Results
 -------

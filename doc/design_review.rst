@@ -27,8 +27,7 @@ First review
      - The loop is written as difference equations. res2 takes y1[n-2] through two alternating
        sampling pairs, and the DAC acts on v[n-2] through a one-cycle register.
      - ``mod`` (x = +250 fF must read a positive D near +0.5) and ``mod_span`` (x = -350 fF, negative D)
-       on transistors. ``mod_span`` reads D = -0.7016 at typ, and ``mod`` reads +0.4549 at slow and
-       +0.5586 at fast. The ``mod`` run at typ is pending while its transient stops at cycle 120.
+       on transistors, figures in the README.
    * - R2
      - Sign plus 5 bits at 8 fF cannot meet both the 8 fF step at the slow capacitor corner and the
        240 fF range at the fast one.
@@ -40,8 +39,7 @@ First review
        capacitor corners.
      - blocking
      - The estimate is 2 C_DAC D with C_DAC measured in the same run at that corner.
-     - ``mod`` at slow and fast, which print the raw ``d`` beside ``cdac_ff`` (0.4549 with 275.1 fF and
-       0.5586 with 225.2 fF, both estimates within 1.6 fF of 250 fF).
+     - ``mod`` at slow and fast, which print the raw ``d`` beside ``cdac_ff`` (README).
    * - R4
      - Keeping a bit only while the count keeps its sign truncates, and a 64-cycle count misreads near
        code boundaries, so 16 to 23% of searches ended above 8 fF.
@@ -52,7 +50,7 @@ First review
    * - R5
      - A plain mean over 160 or 300 cycles errs by up to 19 fF.
      - serious
-     - Every estimate uses a 256-cycle triangular window after 32 settling cycles.
+     - Every estimate uses a triangular window after 32 settling cycles, now 128 cycles long (R25).
      - ``tests/demod.test`` (known answers, wrong edge, wrong CPH order, bad input).
    * - R6
      - The noise budget mixed signal definitions and overrated quantization.
@@ -151,33 +149,30 @@ R16 to R18 come from that second reading.
        4.5 CPU s a cycle with 474 MOS.
      - blocking
      - Every drive plate moves on a late phase edge and holds through the gaps, DEC is buffered from
-       the register, the clock path is a delay line with no loop, every latch node is driven in every
-       phase, the DAC's register closes 5 ns before the comparator resolves and has no weak keeper,
-       and the benches ramp the supply in 50 ns with reltol = 1e-4, 1 TOhm on every node for the
-       floating plates, and short steps across each clock edge (breakpoints from 3 ns before to 16 ns
-       after it, a 10 ns ceiling between). The causes and the settings that still failed are in
-       ``doc/failures.rst``. The device count and the cost a cycle did not come down (see README).
-     - Every whole-modulator conversion of CI (``mod``, ``mod_span``, ``trim``) at every corner, and the
-       measured cost in the README.
+       the register, and every node of the macro stays within the rails (R24). The conversions run at
+       reltol = 1e-3 with a 10 ns ceiling and no breakpoints of their own, and the supply ramps are
+       written in 1 ns segments. The causes of each stop are in ``doc/failures.rst``.
+     - Every conversion of CI (``mod``, ``mod_span``, ``trim``) at every corner, ``rails`` and
+       ``edges``, and the measured cost in the README. The cost a cycle and the MOS count still miss
+       their budgets and stand in ``signoff/pending``.
    * - R12
      - The OTA's white noise left the in-band estimate about 0.6 dB short at fast.
      - serious
-     - The input pair carries most of the current and the noise. White noise is now at most
-       9.27 nV/rtHz over the corners (``.noise`` estimate).
-     - ``ota`` (rows ``ota_white_noise`` and ``noise_estimate`` of our own). The estimate still misses
-       78.4 dB at fast and stands in ``signoff/pending``.
+     - The input pair carries most of the current and the noise. White noise is now 7.5 to
+       8.5 nV/rtHz over the corners (``.noise`` estimate).
+     - ``ota`` (rows ``ota_white_noise``, ``ota_crossover`` and ``noise_estimate`` of our own). The
+       estimate still misses 78.4 dB at fast (78.25 dB after three recorded attempts) and stands in
+       ``signoff/pending``.
    * - R13
      - res1 did not settle to 0.05 % within P2 at slow.
      - serious
      - The tail came from the CMFB's switched capacitors reaching the outputs through small switches.
-       Compensation capacitors between the outputs cut it. On the drawn res1 a window line beside
-       SUMP left a step between the phases, and the tracks now mirror about the summing nodes.
-     - ``settle`` at slow (``settling`` row).
+       Compensation capacitors between the outputs cut it.
+     - ``settle`` at slow (``settling`` row), on the schematic.
    * - R14
      - The trim bench could not finish its two conversions inside CI.
      - serious
-     - The offset run that seeds the code uses a 128-cycle window, the residual keeps 256, and the
-       bench is given 90 minutes.
+     - Every conversion runs 16 + 32 + 128 cycles at about a third of the first cut's cost a cycle.
      - ``trim`` at typ, slow and fast with 3 samples each.
    * - R15
      - A missing or garbled seed silently gave every sample the same imbalance.
@@ -192,12 +187,94 @@ R16 to R18 come from that second reading.
    * - R17
      - A delayed phase also falls late, so the drive plates moved in the gap.
      - serious
-     - The drive levels change only on the late edges (DRV and MCLK), a few ns after the summing-side
-       switch has closed, and are held by latches through the gaps.
-     - ``phases`` (plates must not move from 40 ns after a late edge to 1 ns after the next phase rise)
-       and the rows of our own ``plate_excursion`` (``mod``) and ``trim_plate_excursion`` (``trim``).
+     - The drive levels change only on the late edges (DRV and MCLK), after the summing-side switch
+       has closed, and are held by latches through the gaps.
+     - ``phases`` (rows ``phases_errors`` and ``drive_lead``), the plate figures of every conversion
+       (rows ``plate_excursion`` and ``trim_plate_excursion``) and ``rails``.
    * - R18
      - The CI time rested on an untested cost per cycle.
      - serious
-     - The cost was measured on 120-cycle runs of each revised netlist before CI was sized.
+     - The cost is measured on a named 20-cycle run at every corner (``make cost``) before CI is sized.
      - The measured cost and CI time in the README.
+
+Review of the simulation plan and of the stops
+----------------------------------------------
+
+Two more readings of the plan, with the requirements and the first cut's measured cost and stops,
+gave the following cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Ideal conversion phases would keep clkgen out of the loop at slow and fast.
+     - blocking
+     - Every conversion runs the whole macro with clkgen from the CLK and RST_N pins.
+     - ``mod``, ``mod_span``, ``trim`` and ``rails`` at every corner, ``phases`` rows.
+   * - R20
+     - The cycle count missed the agreement row, the resets and the faults.
+     - blocking
+     - Every row's corners and samples are counted with their resets, and faults aim at block
+       benches.
+     - The README's cost and CI time. The planted fault reruns ``ota``.
+   * - R21
+     - An extracted cell is evaluated finger by finger.
+     - serious
+     - Drawn cells count their fingers in the device budget.
+     - Not covered yet. The drawn core is not part of this release and stands in ``signoff/pending``.
+   * - R22
+     - Ideal bench sources add breakpoints of their own.
+     - serious
+     - The conversions no longer use ideal phases, and the step-guide sources are gone. The bench
+       clock keeps four corners a cycle. The supply ramps add 50 corners once, in the first 50 ns.
+     - ``make cost`` (points a cycle).
+   * - R23
+     - The search around the model would step like the nominal unit, not the drawn array.
+     - serious
+     - The trim bench measures the sample's own bit weights by a charge run of its array and picks the
+       code on them.
+     - ``trim`` (``tests/modrun.test`` for the weights and the code). The search itself is pending.
+   * - R24
+     - Nodes beyond the rails stop the conversions.
+     - blocking
+     - Drive levels change after their switch has closed, the late input sits next to the output in
+       the stacks, every net carries its wire load, and the blocks that ran away in the iterates
+       (trim's sign mux and plate drivers, clkgen's delays and MCLK, the comparator's latch) were
+       rebuilt.
+     - ``rails`` at every corner, ``rails_span``, ``rails_trim`` and ``rails_step`` at typ (rows of our
+       own, 200 mV), and every conversion finishing.
+   * - R25
+     - The conversions ran longer windows than the rows need.
+     - serious
+     - Every conversion runs 16 reset, 32 settling and 128 window cycles.
+     - ``benches/modulator.inc``, and the README's cost and CI time.
+   * - R26
+     - The per-cycle limit overran the 3 CPU hours.
+     - serious
+     - 1.8 CPU s a cycle at the dearest corner, measured on 20 cycles after reset.
+     - ``make cost``. The limit is missed and stands in ``signoff/pending`` with its attempts.
+   * - R27
+     - Ten finished runs at typ cannot show that CI will finish.
+     - serious
+     - Acceptance rests on margin (``rails``, plate figures, ``edges``), and CI's conversions are run
+       again at two further step ceilings outside CI (``make ceilings``).
+     - The recorded run of ``make ceilings`` in the README.
+   * - R28
+     - ``rails`` missed the states that CI converts in.
+     - serious
+     - ``rails`` saves every node from t = 0 and adds, at typ, x = -350 fF, a +200 fF baseline with its
+       code applied and a code stepped every 8 cycles, and every conversion prints its plate excursion.
+     - ``rails``, ``rails_span``, ``rails_trim``, ``rails_step``, ``plate_excursion``.
+   * - R29
+     - A rails row alone can pass a netlist that stops.
+     - blocking
+     - A run that does not reach its stop time fails its bench, ``edges`` must finish 176 cycles at
+       reltol = 1e-3 at every corner, and every net carries its wire load.
+     - ``edges`` (row ``edges_finished``), ``benches/rails.tcl`` (a short record fails), the
+       conversions' demodulation (too few clock edges fails).

@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while building Ardiq, with its cause and the fix, or with "(open)" in its
-title where no fix has worked yet. The entries under "Drawn core" were met on the drawn blocks, in
-DRC, LVS or in simulations of their extracted netlists, and all others on the schematic in ngspice.
+title where no fix has worked yet. The entries under "Drawn core" were met on an earlier drawn core,
+which is not part of this release, in DRC, LVS or in simulations of its extracted netlists. All others
+were met on the schematic in ngspice.
 
 Modulator and benches
 ---------------------
@@ -128,6 +129,27 @@ DAC plate node went to -0.44 V
    The summing-side plate of each DAC capacitor was reset on P1 only, so it floated in the gaps while the
    drive plate moved at the P1 rising edge. It now sits on VSS whenever P2 is off.
 
+Conversions stopped at a CLK edge once the step guides were removed
+   With reltol = 1e-3, or with 1e-4 and no breakpoints around the edges, the previous netlist stopped
+   at the same CLK rising edge (cycle 26) in every run. The diagnostic PSP build showed clkgen's MCLK
+   node, a NOR with a 0.3 um pull-down driving the DAC's and the excitation latch's transmission
+   gates, thrown to -2.3 V in the first Newton iterate, and the gates it drives after it. Before that,
+   the ramp had stopped at 30 ns in the trim's sign mux. clkgen, dac, comp, trim and exc were rebuilt
+   so that no iterate leaves the rails there (entries below), and the conversions now run at
+   reltol = 1e-3 with a 10 ns ceiling and no step-guide sources.
+
+Supply ramp stopped at slow with every accepted point inside the rails
+   At slow the 20-cycle cost run stopped at 19.7 ns, with VDD at 0.43 V. A copy saved at 0.01 ns
+   steps kept every node within the rails, but the simulator had tried one 8 ns step across the
+   point where the comparator, the DAC register and clkgen's latches resolve, and its iterates ran
+   to kilovolts. The bench's supply ramps are now written in 1 ns segments, whose corners keep the
+   steps short for the first 50 ns only, and all three corners ran through.
+
+Comparator latch stack node above VDD
+   In the first ``rails`` run at reltol = 1e-3 the inner node of a PMOS stack of the comparator's
+   set-reset latch reached 0.21 V above VDD, kicked by the gate of the device next to the output.
+   The node carries 3 fF, which holds it within the rails.
+
 Clock generator
 ---------------
 
@@ -184,6 +206,32 @@ Plate glitches at the P1 edge
 
 Dynamic DAC master drooped
    The master node lost 0.245 V over P1 at fast and 85 C. It has a weak static keeper now.
+
+Delay lines of resistors stopped the ``edges`` bench
+   With rppd and MIM delays, ``edges`` stopped at cycle 34 at typ. The step grew to about 1 ns over
+   the quiet RC ramp, and the P1 cascade behind it (ckd, P1_N, P1, SA, SB, the comparator) switched
+   within one step, so p1_s and P1 went beyond the rails in the iterates. Each delay is now two slow
+   inverter stages into MIM capacitors, which switch back to back from the CLK edge, so the step is
+   still short when the fast gates behind them switch.
+
+Wide stacks on tiny inner nodes at fast
+   ``edges`` stopped at fast just after CLK fell. The gap NOR and the NAND stacks used 2 um devices on
+   inner nodes of about 1 fF, and the gap flag, the parity and SB ran away in the iterates. The stacks
+   are sized 0.5 to 1 um for their 10 to 25 fF loads, and inner nodes carry 2 fF.
+
+P1 edge too sharp for the step left by the slow ramp
+   With longer gap stages, ``edges`` stopped at slow cycle 143 and typ cycle 57 just after CLK rose,
+   with a 2 um comparator tail and a 3/6 um P1 driver. The P1 and P2 drivers were halved, the NAND
+   stacks are 0.6 um, the tail is 1 um and the comparator's nodes carry 2 to 3 fF.
+
+Ratioed set-reset latch ran away at P1
+   A ratioed set-reset latch in the comparator, tried to save devices, put dec_n, set and DEC among
+   the first nodes to leave the rails at P1. The NOR latch is back.
+
+Window held into P2
+   With the switch gates as loads, W1 stayed high into P2 at the state 1 to 2 step, where the parity
+   and q1 change together, because the gap was 1.5 ns and a deselected window discharged through a
+   0.3 um pull-down. The gap is now 2.8 ns at typ and the pull-downs are 0.5 um.
 
 OTA and bias
 ------------
@@ -349,7 +397,7 @@ Empty table read as a missing code
 Drawn core
 ----------
 
-These were met while drawing trim, res1 and ota with ``layout/core.py`` and simulating their
+These were met while drawing an earlier trim, res1 and ota by script and simulating their
 extracted netlists.
 
 Trim step grew after extraction

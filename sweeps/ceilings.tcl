@@ -1,12 +1,13 @@
-# Reruns every conversion of the last signoff run of the macro at other step ceilings
+# Reruns every conversion of the last signoff runs of the macro and of the trim bench at other step
+# ceilings
 #   tclsh sweeps/ceilings.tcl ?ceiling_ns ...?
-# Each conversion folder of build/signoff/ardiq is copied to build/ceilings/NS/..., its transient
-# ceiling changed, and run again. A run that stops short of its last clock edge is a failure.
+# Each conversion folder under build/signoff/ardiq and build/signoff/residual is copied to
+# build/ceilings/NS/..., its transient ceiling changed, and run again. A run that stops is a failure.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl textfile.tcl]
 
 set ceilings [expr {[llength $argv] ? $argv : {5 20}}]
-set source [file join $root build signoff ardiq spec]
+set sources [list [file join $root build signoff ardiq spec] [file join $root build signoff residual spec]]
 set target [file join $root build ceilings]
 set workers 8
 set pattern {tran 10n $&tstop 0 10n uic}
@@ -20,14 +21,16 @@ if {![file isfile $init]} {
 
 # conversion decks: the tran line of benches/modulator.inc and a written mod.par
 set decks {}
-foreach deck [glob -nocomplain -directory $source */*/run.sp */*/*/run.sp] {
-    set text [textfile::read_nonempty $deck deck]
-    if {[string first $pattern $text] >= 0 && [string first mod.par $text] >= 0} {
-        lappend decks $deck
+foreach source $sources {
+    foreach deck [glob -nocomplain -directory $source */*/run.sp */*/*/run.sp] {
+        set text [textfile::read_nonempty $deck deck]
+        if {[string first $pattern $text] >= 0 && [string first mod.par $text] >= 0} {
+            lappend decks [list $source $deck]
+        }
     }
 }
 if {![llength $decks]} {
-    puts stderr "ceilings: no conversion decks under $source; run the macro's signoff first"
+    puts stderr "ceilings: no conversion decks under build/signoff; run the macro's signoff first"
     exit 1
 }
 
@@ -38,9 +41,10 @@ foreach ceiling $ceilings {
         puts stderr "ceilings: bad ceiling '$ceiling'"
         exit 1
     }
-    foreach deck [lsort $decks] {
+    foreach entry [lsort $decks] {
+        lassign $entry source deck
         set folder [file dirname $deck]
-        set relative [string range $folder [string length $source]+1 end]
+        set relative [file join [file tail [file dirname $source]] [string range $folder [string length $source]+1 end]]
         set copy [file join $target $ceiling $relative]
         file delete -force $copy
         file mkdir $copy
