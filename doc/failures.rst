@@ -135,8 +135,18 @@ Conversions stopped at a CLK edge once the step guides were removed
    node, a NOR with a 0.3 um pull-down driving the DAC's and the excitation latch's transmission
    gates, thrown to -2.3 V in the first Newton iterate, and the gates it drives after it. Before that,
    the ramp had stopped at 30 ns in the trim's sign mux. clkgen, dac, comp, trim and exc were rebuilt
-   so that no iterate leaves the rails there (entries below), and the conversions now run at
-   reltol = 1e-3 with a 10 ns ceiling and no step-guide sources.
+   so that no iterate leaves the rails there (entries below), and the conversions now run with a
+   10 ns ceiling and no step-guide sources.
+
+Conversions at reltol = 1e-3 stopped at random (open)
+   With the rebuilt blocks, ``edges`` finishes 176 cycles at reltol = 1e-3 at every corner, and a
+   81-cycle ``rails`` run at typ and the 20-cycle cost runs at every corner finished too, at 230 to
+   345 points a cycle. In the first full run at that tolerance, 7 of 13 conversions stopped. Five
+   stopped 2 to 3 ns after a CLK rising edge and two 80 to 95 ns after the falling edge, where the
+   first OTA's boosters come out of saturation at the end of slewing (GN from 0.02 V to 0.34 V). Every
+   accepted point stayed within the rails, and the diagnostic PSP build, whose numerics differ
+   slightly, ran the same deck past the stop. The whole-macro runs keep reltol = 1e-4, where every
+   conversion of CI finished.
 
 Supply ramp stopped at slow with every accepted point inside the rails
    At slow the 20-cycle cost run stopped at 19.7 ns, with VDD at 0.43 V. A copy saved at 0.01 ns
