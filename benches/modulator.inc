@@ -15,7 +15,6 @@ XCD cdac 0 cap_cmim w=12.85u l=12.85u
 VCU cunit 0 PWL(0 0 5n 0 6n 1)
 XCU cunit 0 cap_cmim w=1.95u l=1.95u
 
-
 * values for the control section
 .csparam tstop={cycles*ts}
 .csparam tmeas={reset_end+2u}

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before circuit work, each time by reading the requirements and the
 plan and working concrete cases by hand and with small ideal-loop models. Nothing was simulated on
-transistors in either review. The table keeps every case that held, what was changed, and the test or
+transistors in either review. Later readings, after the first cut, used its runs and its stops. The table keeps every case that held, what was changed, and the test or
 run that now covers it. Where the covering part is not built yet, the case stands in
 ``signoff/pending`` under that part.
 
@@ -150,11 +150,12 @@ R16 to R18 come from that second reading.
      - blocking
      - Every drive plate moves on a late phase edge and holds through the gaps, DEC is buffered from
        the register, and every node of the macro stays within the rails (R24). The conversions run at
-       reltol = 1e-3 with a 10 ns ceiling and no breakpoints of their own, and the supply ramps are
-       written in 1 ns segments. The causes of each stop are in ``doc/failures.rst``.
-     - Every conversion of CI (``mod``, ``mod_span``, ``trim``) at every corner, ``rails`` and
+       reltol = 1e-4 with a 10 ns ceiling and no breakpoints of their own, and the supply ramps are
+       written in 1 ns segments. At reltol = 1e-3 about half of them still stopped. The causes of each
+       stop are in ``doc/failures.rst``.
+     - Every conversion of CI (``mod``, ``mod_span``) at every corner, ``rails`` and
        ``edges``, and the measured cost in the README. The cost a cycle and the MOS count still miss
-       their budgets and stand in ``signoff/pending``.
+       their budgets, and ``edges`` still stops at typ, and all three stand in ``signoff/pending``.
    * - R12
      - The OTA's white noise left the in-band estimate about 0.6 dB short at fast.
      - serious
@@ -172,8 +173,10 @@ R16 to R18 come from that second reading.
    * - R14
      - The trim bench could not finish its two conversions inside CI.
      - serious
-     - Every conversion runs 16 + 32 + 128 cycles at about a third of the first cut's cost a cycle.
-     - ``trim`` at typ, slow and fast with 3 samples each.
+     - Every conversion runs 16 + 32 + 128 cycles. At reltol = 1e-4 the bench's 18 conversions still
+       take over an hour on 8 cores, so it runs outside CI, in ``make residual``.
+     - Not covered in CI. ``make residual`` at typ, slow and fast with 3 samples each, not yet run on
+       this netlist (``signoff/pending``).
    * - R15
      - A missing or garbled seed silently gave every sample the same imbalance.
      - minor
@@ -216,7 +219,7 @@ gave the following cases.
      - Ideal conversion phases would keep clkgen out of the loop at slow and fast.
      - blocking
      - Every conversion runs the whole macro with clkgen from the CLK and RST_N pins.
-     - ``mod``, ``mod_span``, ``trim`` and ``rails`` at every corner, ``phases`` rows.
+     - ``mod``, ``mod_span`` and ``rails`` at every corner (``trim`` in ``make residual``), ``phases`` rows.
    * - R20
      - The cycle count missed the agreement row, the resets and the faults.
      - blocking
@@ -239,7 +242,8 @@ gave the following cases.
      - serious
      - The trim bench measures the sample's own bit weights by a charge run of its array and picks the
        code on them.
-     - ``trim`` (``tests/modrun.test`` for the weights and the code). The search itself is pending.
+     - ``make residual`` (``tests/modrun.test`` for the weights and the code). The search itself is
+       pending.
    * - R24
      - Nodes beyond the rails stop the conversions.
      - blocking

@@ -148,6 +148,11 @@ Conversions at reltol = 1e-3 stopped at random (open)
    slightly, ran the same deck past the stop. The whole-macro runs keep reltol = 1e-4, where every
    conversion of CI finished.
 
+A 20 ns ceiling stopped ``mod`` at slow (open)
+   Run again by ``make ceilings`` with a 20 ns ceiling in place of 10 ns, ``mod`` at slow stopped at a
+   CLK rising edge at 41.0 us, cycle 101. At 5 ns all four conversions of CI finished, and at 20 ns the
+   other three did. The nodes that ran away at that edge have not been traced yet.
+
 Supply ramp stopped at slow with every accepted point inside the rails
    At slow the 20-cycle cost run stopped at 19.7 ns, with VDD at 0.43 V. A copy saved at 0.01 ns
    steps kept every node within the rails, but the simulator had tried one 8 ns step across the

@@ -199,6 +199,12 @@ destroy op1
     close $out
 
     file delete [file join $folder weights.dat]
+    simulate $folder
+    return [read_weights [file join $folder weights.dat]]
+}
+
+# runs the deck run.sp of a folder and returns its log, failing on any error or stop
+proc modrun::simulate {folder} {
     set here [pwd]
     cd $folder
     set failed [catch {exec ngspice -b run.sp > run.log 2>@1} message]
@@ -206,7 +212,11 @@ destroy op1
     if {$failed} {
         error "ngspice failed in $folder: $message"
     }
-    return [read_weights [file join $folder weights.dat]]
+    set log [textfile::read_nonempty [file join $folder run.log] {ngspice log}]
+    if {[regexp -line {^.*(Error|error:|Timestep too small|aborted).*$} $log line]} {
+        error "ngspice reported an error in $folder: $line"
+    }
+    return $log
 }
 
 # one conversion in its own folder, returns the demodulated result
@@ -221,17 +231,7 @@ proc modrun::convert {folder x_ff imbalance_ff code window {temp ""}} {
     write_deck $deck "Ardiq conversion, x = $x_ff fF, code $code" \
         [list x_ff=$x_ff imbalance_ff=$imbalance_ff trim_sign=$sign trim_mag=$magnitude window=$window] $temp
 
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed in $folder: $message"
-    }
-    set log [textfile::read_nonempty [file join $folder run.log] {ngspice log}]
-    if {[regexp -line {^.*(Error|error:|Timestep too small|aborted).*$} $log line]} {
-        error "ngspice reported an error in $folder: $line"
-    }
+    set log [simulate $folder]
     set result [demod::run $folder]
     dict set result excursion_mv [excursion $log]
     set parameters [demod::read_parameters [file join $folder mod.par]]

@@ -17,140 +17,141 @@ cancels the bridge's baseline imbalance on the carrier itself.
 ```
 
 Every analog block and the logic that acts during a conversion is a hand-written SPICE subcircuit on
-sg13_lv MOS and cap_cmim, and the whole modulator converts in ngspice at every corner. The trim array,
-the first resonator network and the OTA are drawn by one KLayout script from the kit's PCells, and each
-is clean in DRC and LVS. The behavioural model and the trim search logic are not built yet, and the
-open items are listed in `signoff/pending`.
+sg13_lv MOS and cap_cmim, and the whole modulator converts in ngspice at every corner from its CLK and
+RST_N pins, with every node within 0.2 V of the rails. The drawn core, the behavioural model and the
+trim search logic are not part of this release, and the open items are listed in `signoff/pending`.
 
 ## Results
 
 Corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C,
-passives bcs). Every figure below names its view: extracted means the block's netlist from its drawn
-layout, schematic means the hand-written netlist. Noise from .noise is an estimate, since ngspice has no
-periodic noise analysis.
+passives bcs). Every figure below is from the schematic, that is the hand-written netlist with its
+estimated wire loads. Noise from .noise is an estimate, since ngspice has no periodic noise analysis.
 
-The figures below come from one clean-clone run of `.ci/run` on 8 cores (commit 795a5b6), with
-every block on its schematic except the extracted trim and res1, unless a row says otherwise.
+The figures come from one clean-clone run of `.ci/run` on 8 cores (commit bc9338b), which took
+17.5 minutes and ended `SIGNOFF OPEN`, unless a row names another run.
 
-| row | limit | typ | slow | fast | bench, view |
+| row | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
-| OTA DC gain | >= 55 dB | 73.9 dB | 72.2 dB | 73.2 dB | `ota`, schematic |
-| OTA phase margin | >= 60 deg | 88.2 deg | 88.7 deg | 87.1 deg | `ota`, schematic |
-| OTA loaded GBW | (15 MHz planned) | 16.1 MHz | 14.6 MHz | 17.3 MHz | `ota`, schematic |
-| OTA white input noise, .noise estimate | <= 9.5 nV/rtHz | 8.44 nV/rtHz | 8.29 nV/rtHz | 9.27 nV/rtHz | `ota`, schematic |
-| in-band noise estimate at -6 dBFS | >= 78.4 dB | 78.54 dB | 78.69 dB | **78.11 dB, missed** | `ota`, schematic |
-| OTA supply current | (280 uA planned) | 270 uA | 225 uA | 326 uA | `ota`, schematic |
-| CMFB error 16 cycles after a 100 mV kick | <= 1 % | 0.13 % | 0.17 % | 0.56 % | `cmfb`, schematic |
-| bias start-up after a 10 us ramp | <= 20 us | 6.6 us | 7.5 us | 6.4 us | `bias`, schematic |
-| trim range, positive and negative, worst of 6 runs | >= 240 fF | 395.8 fF | 431.7 fF | 359.9 fF | `trim_array`, extracted |
-| largest trim step, worst of 6 runs | <= 8 fF | 6.37 fF | 6.95 fF | 5.80 fF | `trim_array`, extracted |
-| smallest trim step, worst of 6 runs | >= 0 fF | 5.86 fF | 6.43 fF | 5.29 fF | `trim_array`, extracted |
-| res1 settling to 0.05 %, from the P2 edge | <= 195 ns | | 144.4 ns | | `settle`, extracted res1 and trim |
-| supply current while converting, VDD and VREF | <= 700 uA at typ | 590 uA | 494 uA | 711 uA | `mod` |
-| plate excursion beyond the rails, `mod` | <= 200 mV | 174.6 mV | 196.6 mV | 172.4 mV | `mod` |
-| plate excursion beyond the rails, trim bench, worst of the samples that ended | <= 200 mV | **250.4 mV, missed** | **233.6 mV, missed** (2 of 3) | **222.5 mV, missed** (2 of 3) | `trim` |
+| function: estimate error at x = +250 fF | <= 10 fF | 0.55 fF | 0.67 fF | 1.18 fF | `mod` |
+| function_typ: estimate error at x = -350 fF | <= 10 fF | 3.27 fF | | | `mod_span` |
+| supply current while converting, VDD and VREF | <= 700 uA at typ | 540.7 uA | 452.4 uA | 651.4 uA | `mod` |
+| OTA DC gain | >= 55 dB | 74.5 dB | 73.0 dB | 73.2 dB | `ota` |
+| OTA phase margin | >= 60 deg | 88.8 deg | 89.3 deg | 87.9 deg | `ota` |
+| OTA loaded GBW | (15 MHz planned) | 15.6 MHz | 14.0 MHz | 16.8 MHz | `ota` |
+| loop crossover f_c, .ac estimate | <= 12 MHz | 10.9 MHz | 10.1 MHz | 11.4 MHz | `ota` |
+| OTA white input noise, .noise estimate | <= 9.5 nV/rtHz | 7.68 nV/rtHz | 7.54 nV/rtHz | 8.49 nV/rtHz | `ota` |
+| in-band noise estimate at -6 dBFS | >= 78.4 dB | 78.67 dB | 78.82 dB | **78.25 dB, missed** | `ota` |
+| OTA supply current | (200 uA planned) | 244 uA | 204 uA | 295 uA | `ota` |
+| CMFB error 16 cycles after a 100 mV kick | <= 1 % | 0.17 % | 0.23 % | 0.55 % | `cmfb` |
+| bias start-up after a 10 us ramp | <= 20 us | 6.6 us | 7.5 us | 6.4 us | `bias` |
+| res1 settling to 0.05 %, from the P2 edge | <= 195 ns | | 165.4 ns | | `settle` |
+| trim range, positive and negative | >= 240 fF | 379.0 fF | 414.9 fF | 343.0 fF | `trim_array` |
+| largest trim step, worst of 5 samples | <= 8 fF | 6.24 fF | 6.83 fF | 5.68 fF | `trim_array` |
+| smallest trim step, worst of 5 samples | >= 0 fF | 5.77 fF | 6.32 fF | 5.26 fF | `trim_array` |
+| worst node beyond the rails, x = +250 fF, from t = 0 | <= 200 mV | 174.7 mV | **237.7 mV, missed** | 149.7 mV | `rails` |
+| the same at x = -350 fF | <= 200 mV | 193.2 mV | | | `rails_span` |
+| the same with a +200 fF baseline and code -33 | <= 200 mV | 174.7 mV | | | `rails_trim` |
+| the same with the code stepped every 8 cycles | <= 200 mV | 174.7 mV | | | `rails_step` |
+| worst plate beyond the rails while converting, x = +250 fF | <= 200 mV | 145.0 mV | 165.1 mV | 152.6 mV | `mod` |
+| clkgen, dac and comp finish 176 cycles at reltol = 1e-3 | 1 | **0, missed** | 1 | 1 | `edges` |
+| phase order and function errors | 0 | 0 | 0 | 0 | `phases` |
+| shortest P1/P2 non-overlap gap | >= 1 ns | 2.81 ns | 5.23 ns | 1.81 ns | `phases` |
+| shortest lead from a summing-side switch to its drive plate | >= 0.5 ns | 1.82 ns | 3.42 ns | 1.11 ns | `phases` |
 
-The whole modulator converts on transistors in the `mod` (x = +250 fF) and `mod_span` (x = -350 fF)
-benches, each a 310-cycle transient with a 256-cycle triangular window after 32 settling cycles. The
-estimate is 2·C_DAC·D with C_DAC measured in the same run.
+The worst node of `rails` at typ and slow is the bias block's start-up node at the end of the
+supply ramp, and at fast a storage plate of res1 just after reset. At typ the `edges` run stops at
+cycle 85 of 176. Both misses stand in `signoff/pending`.
+
+The conversions (`mod`, `mod_span`) run 16 reset cycles, then a 128-cycle triangular window after 32
+settling cycles. The estimate is 2·C_DAC·D with C_DAC measured in the same run.
 
 | bench | x | corner | C_DAC | D | estimate | error (limit 10 fF) |
 |---|---|---|---|---|---|---|
-| `mod` | +250 fF | typ | 250.31 fF | +0.4990 | 249.82 fF | 0.18 fF |
-| `mod` | +250 fF | slow | 275.61 fF | +0.4537 | 250.11 fF | 0.11 fF |
-| `mod` | +250 fF | fast | 225.44 fF | +0.5528 | 249.25 fF | 0.75 fF |
-| `mod_span` | -350 fF | typ | 250.31 fF | -0.6991 | -349.99 fF | 0.01 fF |
+| `mod` | +250 fF | typ | 249.94 fF | +0.4990 | 249.45 fF | 0.55 fF |
+| `mod` | +250 fF | slow | 274.69 fF | +0.4538 | 249.33 fF | 0.67 fF |
+| `mod` | +250 fF | fast | 226.36 fF | +0.5548 | 251.18 fF | 1.18 fF |
+| `mod_span` | -350 fF | typ | 249.94 fF | -0.7067 | -353.27 fF | 3.27 fF |
 
 The raw D moves against C_DAC from slow to fast, as expected, while the estimate stays on the input.
 
-The trim bench puts a seeded baseline imbalance near ±200 fF in the bridge, measures the offset at code
-zero with a 128-cycle window, applies the nearest code as pins and measures the residual with 256
-cycles. The specification's residual needs the code found by the search, which is not built, so the
-bench prints this residual as `nearest_residual_ff` and the `residual_offset` row stays pending.
+The trim bench (`make residual`) measures the sample's own bit weights with a charge run of its
+array, converts at code zero with a seeded baseline imbalance near +-200 fF, applies the code that best
+cancels that offset on those weights as pins and converts again. The specification's residual needs
+the code found by the search logic, which is not built, so the bench prints its residual as
+`nearest_residual_ff`. Its 18 conversions take over an hour on 8 cores at reltol = 1e-4, so it runs
+outside CI. It was run at typ alone on this netlist (`signoff sim sweeps/residual.toml trim --corner
+typ`, three samples), and slow and fast have not been run.
 
-| corner | imbalance | offset | code | nearest-code residual |
-|---|---|---|---|---|
-| typ, sample 1 | +191 fF | +190.78 fF | -31 | 3.89 fF |
-| typ, sample 2 | -182 fF | -182.71 fF | +30 | 6.79 fF |
-| typ, sample 3 | +200 fF | +201.66 fF | -34 | 13.49 fF |
-| slow, sample 1 | +191 fF | +192.92 fF | -29 | 7.86 fF |
-| slow, sample 2 | -182 fF | -182.43 fF | +28 | 10.27 fF |
-| slow, sample 3 | +200 fF | | | still converting when this page was written |
-| fast, sample 1 | +191 fF | +190.30 fF | -35 | 8.66 fF |
-| fast, sample 2 | -182 fF | -182.16 fF | +33 | 6.48 fF |
-| fast, sample 3 | +200 fF | | | still converting when this page was written |
+| corner | imbalance | offset at code zero | code | nearest-code residual (limit 8 fF) | worst plate |
+|---|---|---|---|---|---|
+| typ, sample 1 | +191 fF | +193.37 fF | -32 | 1.92 fF | 156.7 mV |
+| typ, sample 2 | -182 fF | -183.23 fF | +30 | 1.92 fF | 161.6 mV |
+| typ, sample 3 | +200 fF | +200.67 fF | -33 | 0.96 fF | 149.3 mV |
 
-The nearest code is computed with the bench's replica unit (6.06 fF at typ), while the extracted
-unit with its wiring is about 6.3 fF, so the larger codes overshoot by several fF. The search will
-find its code on the modulator's own counts and does not depend on that estimate.
-
-The drawn blocks, from `signoff run` on their own configurations (extracted):
-
-| block | area | DRC | LVS | row of our own | typ | slow | fast |
-|---|---|---|---|---|---|---|---|
-| trim | 9,727 um² | clean | match, 206 devices | largest step, worst of 5 samples (<= 8 fF) | 6.37 fF | 6.95 fF | 5.80 fF |
-| res1 | 45,750 um² | clean | match, 40 devices | spread of DAC1 over storage, worst of 5 samples (<= 1 %) | 0.17 % | 0.17 % | 0.41 % |
-| ota | 31,139 um² | clean | match, 40 devices | phase margin (>= 60 deg) | 87.9 deg | 88.2 deg | 86.5 deg |
-
-The macro configuration simulates the extracted trim and res1. The OTA stays a schematic there,
-because its extracted netlist makes a conversion 1.65 times slower (9.7 against 5.9 CPU seconds a
-cycle in 70-cycle runs of the mod deck at typ), which would put CI over two hours. On the extracted
-OTA the `ota` bench gives the schematic's gain and noise within 0.1 % and a CMFB error of 0.29, 0.25
-and 0.14 % at typ, slow and fast (see `doc/layout.rst`).
-
-Two rows of our own are open. The in-band noise estimate at fast is 78.11 dB against the 78.4 dB of
-the noise budget. The trim bench's conversions take the summing-side plates up to 250 mV beyond the
-rails at typ, 234 mV at slow and 223 mV at fast, against the 200 mV we allow, because with the input trimmed to
-nearly zero the DAC's charge is no longer offset by the bridge's. `signoff/pending` gives the figures
-and the attempts.
+The charge run gives bit weights within 0.6 % of their nominal 6, 12, ... 192 fF in these samples, so
+the nearest code on them leaves less than one unit.
 
 ## Simulation cost
 
-The transient netlist of the whole modulator holds 487 MOS: clkgen 174, trim 80, ota 2 x 33, res2 52,
-res1 32, dac 32, comp 28, exc 12 and bias 11. That is over the 350 planned. In the clean-clone CI run
-of this release the conversions took 7.9 to 9.1 CPU seconds a cycle (`cpu_s_per_cycle` of `mod` and
-`mod_span`, eight simulations on 8 cores), against the budget of 1.0 CPU second a cycle. In profiles
-of copies at typ and slow, about 500 of the 570 to 650 time points of a cycle sit in the cascades that follow the two CLK edges.
+The transient netlist of the whole macro holds 419 MOS: clkgen 142, res2 52, trim 46, ota 2 x 33,
+res1 32, dac 32, comp 26, exc 12 and bias 11, against the 320 budgeted. A cycle costs about
+points x iterations x devices x 5 us, since device evaluation is nearly all of the time.
 
-The conversions run with Gear integration, reltol = 1e-4, KLU and 1 TOhm from every node to ground
-(`rshunt`), and the benches ramp the supply in 50 ns. ngspice applies no voltage limiting to the kit's
-MOS model, which is compiled from Verilog-A, and after a Newton step that fails it retries from the
-failed iterate, so a long step into or across a clock edge can end a run with "timestep too small".
-The bench therefore keeps the step short only there: two sources that drive only their own resistors
-put simulator breakpoints 3, 2 and 1 ns before each CLK edge and every 1 ns over the 16 ns after it,
-and between them the step may grow to 10 ns. In eight copies of the `mod` decks run at once this
-cost 4 to 7 % less than a 2 ns ceiling and about 13 % less than the uniform 1 ns ceiling of the
-previous release, and in this CI run the same decks took about 10 % longer than those copies. A 10 ns
-ceiling alone, breakpoints only after the edges (also with reltol = 3e-4), reltol = 1e-3, and trtol
-= 10 or 20 each stopped a conversion at typ, slow or fast; reltol = 3e-4 with the breakpoints before
-and after was run only for 60 cycles at typ. The shunt gives the summing
-nodes and the held storage plates, which have no DC path, a leak of at most 1.3 pA, so a held 7 pF
-pair loses 6e-8 of its charge per cycle. `doc/failures.rst` describes how each stop was traced and
-what changed in the design.
+`make cost` (`sweeps/cost.toml`) runs 20 conversion cycles after reset at each corner, three runs at
+once, and reads `rusage` at the end of reset and at the end of the run:
 
-In this CI run the configurations of the drawn blocks ended within 11 minutes, beside the macro's.
-The macro's benches were still running at 123 minutes, with the trimmed conversions of slow sample 3
-and fast sample 3 unfinished, when this page was written: the ninth trim chain again started only
-when the first chains ended (at 71 minutes), so CI still takes about two hours, against the 30
-minutes planned and the 120 allowed.
+| run | reltol | typ | slow | fast |
+|---|---|---|---|---|
+| `make cost`, CPU s a cycle | 1e-4 | 4.62 | 5.60 | 4.36 |
+| `make cost`, accepted points a cycle | 1e-4 | 742 | 876 | 664 |
+| `make cost`, Newton iterations a point | 1e-4 | 3.42 | 3.43 | 3.41 |
+| `make cost`, CPU s a cycle | 1e-3 | 3.24 | 3.30 | 2.61 |
+| `make cost`, accepted points a cycle | 1e-3 | 315 | 345 | 283 |
+| CI's `mod`, CPU s a cycle over 177 cycles | 1e-4 | 5.56 | 6.44 | 5.19 |
+| CI's `mod`, accepted points a cycle | 1e-4 | 512 | 582 | 459 |
+
+The 20 cycles after reset are the dearest of a conversion, because the loop is still settling from
+reset there. The budget is 1.8 CPU s a cycle at the dearest corner, so the cost misses it by a factor
+of about 3. At reltol = 1e-3 the rebuilt blocks take about 300 points a cycle instead of about
+500 to 740, but 7 of 13 conversions of the first full run at that tolerance stopped (a few ns after a
+CLK rising edge, or where the first OTA's boosters come out of saturation at the end of slewing), with
+every accepted point inside the rails. The whole-macro runs therefore keep signoff's reltol = 1e-4, a
+10 ns ceiling and no breakpoints of their own, and only `edges` runs at 1e-3. Each supply ramp is
+written in 1 ns segments, which adds 50 points once (`doc/failures.rst`). The miss and its attempts
+stand in `signoff/pending` under `transient_cost`.
+
+Every conversion of CI finished at every corner. `make ceilings` reran the four conversions of CI at
+step ceilings of 5 ns and 20 ns, with the netlist of commit bc9338b. At 5 ns all four finished. At
+20 ns three finished, and `mod` at slow stopped at a CLK rising edge at 41.0 us (cycle 101), which
+stands in `doc/failures.rst` as an open failure.
+
+In the clean-clone run of `.ci/run` (commit bc9338b, 8 cores, empty HOME, beside a copy of the
+shared documents) the spec check of `signoff run signoff/ardiq.toml` took 1040 s and the whole of
+`.ci/run` 1051 s, 17.5 minutes, within the 30 minutes planned, and it ended `SIGNOFF OPEN`. An earlier
+`signoff run` of the same netlist, timed with `time`, took 20.8 minutes and 129 CPU minutes (with the
+three cost runs beside it for part of the time), within the 3 CPU hours. The trim bench's 18
+conversions of 177 cycles would add about 4.5 CPU hours, which is why it runs outside CI
+(`make residual`).
 
 ## Getting started
 
-The project needs ngspice 45 and KLayout 0.30 with the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6 with
-tcllib, GNU make, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6 with tcllib, GNU
+make, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed
 in `signoff/pending`.
 
-    make typ     # the whole modulator at typical, x = +250 fF: estimate, error and supply current
-    make test    # unit tests, the drawn core, then signoff run on every configuration
+    make typ     # the whole modulator at typical, x = +250 fF: estimate, error, supply current and cost
+    make test    # unit tests, then signoff run on every configuration in signoff/
 
-`make corners` repeats `make typ` at the slow and fast corners. `make gds` draws the core into
-`build/core`, `make core` draws it and runs `signoff run` on the configurations of the three drawn
-blocks, and `make pictures` renews the layout views in `doc/`. `make crossings` runs the block benches
-at four crossings of the ranges that the three corners do not reach (`sweeps/crossings.toml`, outside
-CI, results in `doc/crossings.rst`). `make drift` runs the drift of the trimmed residual from 0 C to
-85 C (three conversions, too long for CI) and has not been run for this release. `make trim`,
-`make sndr` and `make datasheet` are not built yet and say so.
+`make corners` repeats `make typ` at the slow and fast corners. `make cost` times 20 conversion cycles
+after reset at every corner and counts the MOS devices (`sweeps/cost.toml`). `make residual` runs the
+trim bench at every corner with three mismatch samples (`sweeps/residual.toml`, about an hour on 8
+cores, outside CI). `make ceilings`, after `make test` or `make residual`, reruns every conversion of
+those runs at step ceilings of 5 ns and 20 ns. `make crossings` runs the block benches at four
+crossings of the ranges that the three corners do not reach (`sweeps/crossings.toml`, results in
+`doc/crossings.rst`). `make drift` runs the drift of the trimmed residual from 0 C to 85 C (three
+conversions, outside CI). `make core`, `make trim`, `make sndr` and `make datasheet` are not built yet
+and say so.
 
 ## Pins
 
@@ -176,35 +177,38 @@ same CLK rising edge. The demodulated output is
 
     D = sum(w·BS·c) / sum(w·|c|)
 
-with BS read as +1 or -1 and w a triangular (sinc2) window of 256 cycles, taken after 32 cycles of
+with BS read as +1 or -1 and w a triangular (sinc2) window of 128 cycles, taken after 32 cycles of
 settling. The estimate of x is 2·C_DAC·D, where C_DAC is one 250 fF DAC unit at the corner in use. Each
 side of the first DAC is two such units driven complementarily between VSS and VREF, so full scale is
 2·C_DAC = 500 fF and x = +250 fF reads D = +0.5. The absolute gain follows cap_cmim (+-10 % over the
 capacitor corners) and is calibrated in production together with the sensor.
 
 The trim adds (1 - 2·TRIM[6])·TRIM[5:0]·6 fF to x. TRIM[6] = 0 adds and TRIM[6] = 1 subtracts, so a
-bridge whose baseline reads +150 fF is trimmed with TRIM[6] = 1 and a magnitude of 25.
+bridge whose baseline reads +150 fF is trimmed with TRIM[6] = 1 and a magnitude of 25. Each plate of
+the array is driven by a NAND of its bit and the excitation phase from VREF, so a disabled plate sits
+at VREF and injects no charge. The drivers of the three largest bits are long-channel, so their
+plates move over 12 to 16 ns, at about the pace of the bridge's own charge.
 
 Every drive plate moves only while its summing-side plate is held by a closed switch. The clock
-generator derives P1 and P2 from CLK and a delay line, with no loop, and two late edges from the same
-line: DRV rises 1.5 to 6 ns after P1 (fast to slow) and falls as long after P2 rises, and MCLK, the
-late P2 edge, rises two gates after DRV falls and falls with CLK. The DAC plates take their reset level on the
-rising edge of DRV and their decision level on its falling edge, the excitation and the trim plates
-follow EXL on the rising edge of MCLK, and res2's sampling pairs are shorted on it. Every level holds
-through the gaps. The excitation drivers are small, so the bridge's charge arrives over 16 to 19 ns,
-which the first OTA can follow. The DAC's register captures the comparator's decision while MCLK is
-high and closes with CLK, about 5 ns before P1 rises and the comparator resolves the next decision.
-A buffer keeps its input switch off the comparator's latch.
+generator derives P1 and P2 from CLK and a delay line of inverters into MIM capacitors, with no loop,
+and two late edges from the same line. DRV follows the phases a few gates late, so the DAC plates take
+their decision level 1.1 to 3.4 ns after P2 rises and their reset level after P2 has fallen (fast to
+slow, `phases` bench). MCLK, the late P2 edge, rises after DRV has fallen and falls with CLK. The
+excitation and the trim plates follow EXL on the rising edge of MCLK, and res2's sampling pairs are
+shorted on it. Every level holds through the gaps, which last 1.8 to 5.2 ns. The excitation drivers
+are small, so the bridge's charge arrives over 11 to 23 ns, which the first OTA can follow. The DAC's
+register captures the comparator's decision while MCLK is high and closes when CLK rises, a few gates
+before P1 rises and the comparator resolves the next decision. A buffer keeps its input switch off the
+comparator's latch.
 
 The summing nodes have no DC path during conversion. Their common mode is set while RST_N is low, when
 both resonators hold their summing nodes at VSS and their outputs at VCM, and it then follows the output
 common mode. We therefore release reset only after the switched-capacitor CMFB has settled, which takes
-about 12 cycles. In reset the comparator's tail is cut and its nodes are held high, and the counter
-holds state 0, so the first cycle after reset has CPH = 0.
+about 12 cycles. In reset the comparator's tail is cut and its nodes are held high, every window is
+open, and the counter holds state 0, so the first cycle after reset has CPH = 0.
 
 ## Documents
 
 - `doc/design_review.rst`: the review cases and the test or run that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
-- `doc/layout.rst`: the drawn core, how the script builds it, and its results.
-- `doc/crossings.rst`: the block benches at the crossings, with every figure and each miss.
+- `doc/crossings.rst`: the block benches at the crossings, on the previous netlist.
