@@ -18,7 +18,8 @@ cancels the bridge's baseline imbalance on the carrier itself.
 
 Every analog block and the logic that acts during a conversion is a hand-written SPICE subcircuit on
 sg13_lv MOS and cap_cmim, and the whole modulator converts in ngspice at every corner from its CLK and
-RST_N pins, with every node within 0.2 V of the rails. The drawn core, the behavioural model and the
+RST_N pins. Every node stays within 0.2 V of the rails, except the bias block's start-up node at the end
+of the supply ramp at slow. The drawn core, the behavioural model and the
 trim search logic are not part of this release, and the open items are listed in `signoff/pending`.
 
 ## Results
@@ -98,7 +99,9 @@ res1 32, dac 32, comp 26, exc 12 and bias 11, against the 320 budgeted. A cycle 
 points x iterations x devices x 5 us, since device evaluation is nearly all of the time.
 
 `make cost` (`sweeps/cost.toml`) runs 20 conversion cycles after reset at each corner, three runs at
-once, and reads `rusage` at the end of reset and at the end of the run:
+once, and reads `rusage` at the end of reset and at the end of the run. The rows at reltol = 1e-3 come
+from the same blocks before the comparator's latch stack nodes got 3 fF, with the tolerance set in the
+bench:
 
 | run | reltol | typ | slow | fast |
 |---|---|---|---|---|
@@ -110,8 +113,8 @@ once, and reads `rusage` at the end of reset and at the end of the run:
 | CI's `mod`, CPU s a cycle over 177 cycles | 1e-4 | 5.56 | 6.44 | 5.19 |
 | CI's `mod`, accepted points a cycle | 1e-4 | 512 | 582 | 459 |
 
-The 20 cycles after reset are the dearest of a conversion, because the loop is still settling from
-reset there. The budget is 1.8 CPU s a cycle at the dearest corner, so the cost misses it by a factor
+The 20 cycles after reset cost more than a whole conversion's average (742 against 512 points a cycle
+at typ). The budget is 1.8 CPU s a cycle at the dearest corner, so the cost misses it by a factor
 of about 3. At reltol = 1e-3 the rebuilt blocks take about 300 points a cycle instead of about
 500 to 740, but 7 of 13 conversions of the first full run at that tolerance stopped (a few ns after a
 CLK rising edge, or where the first OTA's boosters come out of saturation at the end of slewing), with
