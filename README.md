@@ -29,7 +29,9 @@ passives bcs). Every figure below is from the schematic, that is the hand-writte
 estimated wire loads. Noise from .noise is an estimate, since ngspice has no periodic noise analysis.
 
 The figures come from one clean-clone run of `.ci/run` on 8 cores (commit bc9338b), which took
-17.5 minutes and ended `SIGNOFF OPEN`, unless a row names another run.
+17.5 minutes and ended `SIGNOFF OPEN`, unless a row names another run. A second clean-clone run, of
+commit ed89165 (documents and the trim bench's runner changed since), gave the same figures in 19.9
+minutes.
 
 | row | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
