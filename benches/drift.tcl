@@ -7,10 +7,11 @@ set imbalance 200
 set dir $env(SIGNOFF_DIR)
 
 if {[catch {
+    set weights [modrun::weights [file join $dir weights]]
     set zero [modrun::convert [file join $dir zero] 0 $imbalance 0 128]
-    set code [modrun::nearest_code [dict get $zero estimate_ff] [dict get $zero cunit_ff]]
-    set cold [modrun::convert [file join $dir cold] 0 $imbalance $code 256 0]
-    set hot [modrun::convert [file join $dir hot] 0 $imbalance $code 256 85]
+    set code [modrun::nearest_code [dict get $zero estimate_ff] $weights]
+    set cold [modrun::convert [file join $dir cold] 0 $imbalance $code 128 0]
+    set hot [modrun::convert [file join $dir hot] 0 $imbalance $code 128 85]
 } message]} {
     puts stderr "drift bench: $message"
     exit 1
