@@ -139,7 +139,8 @@ Conversions stopped at a CLK edge once the step guides were removed
    10 ns ceiling and no step-guide sources.
 
 Conversions at reltol = 1e-3 stopped at random (open)
-   With the rebuilt blocks, ``edges`` finishes 176 cycles at reltol = 1e-3 at every corner, and a
+   With the rebuilt blocks, ``edges`` finished 176 cycles at reltol = 1e-3 at every corner (before the
+   comparator's latch stack nodes got 3 fF, see the next entries), and a
    81-cycle ``rails`` run at typ and the 20-cycle cost runs at every corner finished too, at 230 to
    345 points a cycle. In the first full run at that tolerance, 7 of 13 conversions stopped. Five
    stopped 2 to 3 ns after a CLK rising edge and two 80 to 95 ns after the falling edge, where the
@@ -159,6 +160,20 @@ Supply ramp stopped at slow with every accepted point inside the rails
    point where the comparator, the DAC register and clkgen's latches resolve, and its iterates ran
    to kilovolts. The bench's supply ramps are now written in 1 ns segments, whose corners keep the
    steps short for the first 50 ns only, and all three corners ran through.
+
+``edges`` at typ stopped at cycle 85 (open)
+   The ``edges`` run at typ stopped at 34.77 us, 4 ns after a CLK rising edge, as ckd_n fell behind
+   the slow ramp of clk_d2. The last accepted steps had grown to 0.45 ns, and every accepted point was
+   within 55 mV of the rails. A PSP 103 compiled here from the kit's Verilog-A (OpenVAF-reloaded) ran
+   the same deck past the stop, and the kit's compiled model differs from that build, so the
+   diagnostic build cannot name the device that ran away. The stop moves with any change to the
+   netlist or the bench. 15 fF on ckd_n instead of 5 fF stopped the run at cycle 43, and the supply
+   ramp in 1 ns segments, as in the whole-macro benches, finished at typ and fast but stopped at slow
+   at 62.1 us (cycle 155). Neither change is kept. Over three cycles of a 20-cycle run at reltol =
+   1e-4, the node whose third difference bounds each step was a logic node of clkgen, the DAC
+   register or the comparator in about 80 % of the points (``p1_s``, ``ckd``, ``clk_n``, ``drv_n``,
+   the comparator's ``clr``, ``da`` and others, 8 to 20 points a cycle each), so the stops and the
+   cost both come from the number of separate logic edges in a cycle.
 
 Comparator latch stack node above VDD
    In the first ``rails`` run at reltol = 1e-3 the inner node of a PMOS stack of the comparator's
@@ -281,6 +296,17 @@ Bias current spread
 Start-up device half on
    The start-up pull-down was too weak and left the injector partly on. A 40 um long inverter load and a
    4 um by 0.5 um pull-down fixed it.
+
+Start-up node pulled below VSS by the supply ramp
+   In ``rails`` the bias block's start-up node X went 238 mV below VSS at slow and 175 mV at typ,
+   between 18 ns and 50 ns of the supply ramp, with NA still at zero. X is the drain of MS1, the weak
+   always-on pull-up, whose 0.15 um by 40 um gate holds about 50 fF. As the supply rose, MS1's
+   channel formed and drew its drain share of that charge out of X, which had only MS3's gate and
+   its wiring to give. With 20 fF more on X it still reached 222 mV. A 6 um by 6 um cap_cmim from X to
+   VDD now lifts X with the ramp instead, so MS3 starts the mirror during the ramp (NA rises at about
+   70 ns at slow rather than 200 ns), and MS2 discharges X once the core runs. X stays within the
+   rails at every corner, and ``rails`` gives 144.9, 182.8 and 149.7 mV at typ, slow and fast. The
+   ``bias`` bench's start-up after a 10 us ramp is unchanged.
 
 White noise of 14.3 nV/rtHz, two thirds of it from the sinks and loads
    The first cut ran its sinks at 100 uA with W/L 40, which left them near weak inversion (0.33 V of

@@ -31,6 +31,12 @@ XMS1 X VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.0435p ad=0.0435p ps=0.88
 XMS2 X NA VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMS3 NB X VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
+* X rides up with the supply
+* MS1's channel forms through its drain while the supply ramps, and pulled X to 238 mV below VSS
+* at slow (rails bench, schematic). About 50 fF to VDD lifts X instead, so MS3 also starts the
+* mirror during the ramp. MS2 discharges it once NA rises.
+XCS X VDD cap_cmim w=6u l=6u
+
 * wire loads
 * NB runs to all four PMOS gates and the start-up pull-down.
 XW1 NA VSS cparasitic c=3f
