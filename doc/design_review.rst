@@ -250,7 +250,8 @@ gave the following cases.
      - Drive levels change after their switch has closed, the late input sits next to the output in
        the stacks, every net carries its wire load, and the blocks that ran away in the iterates
        (trim's sign mux and plate drivers, clkgen's delays and MCLK, the comparator's latch) were
-       rebuilt.
+       rebuilt. The bias block's start-up node, pulled below VSS by the supply ramp, is coupled to
+       VDD.
      - ``rails`` at every corner, ``rails_span``, ``rails_trim`` and ``rails_step`` at typ (rows of our
        own, 200 mV), and every conversion finishing.
    * - R25

@@ -152,7 +152,15 @@ Conversions at reltol = 1e-3 stopped at random (open)
 A 20 ns ceiling stopped ``mod`` at slow (open)
    Run again by ``make ceilings`` with a 20 ns ceiling in place of 10 ns, ``mod`` at slow stopped at a
    CLK rising edge at 41.0 us, cycle 101. At 5 ns all four conversions of CI finished, and at 20 ns the
-   other three did. The nodes that ran away at that edge have not been traced yet.
+   other three did. The netlist with the bias block's new start-up capacitor stopped at the same
+   instant. A copy that saved every node over the last cycle shows the steps growing to 15 ns through
+   the quiet end of P1 and a last step of 1.26 ns onto the CLK edge, over which no node moved by
+   more than a millivolt. Every node was within 116 mV of the rails. The step after that edge then
+   failed at every size down to 2.5e-20 s. In the diagnostic PSP build, converged steps at other CLK
+   edges had first iterates with clkgen's clk_n at -3.7 V and p1_s at -2.5 V. The Newton update of a
+   node that a device has just started to pull is about its current times the step over its
+   capacitance, so a node of a few fF pulled by 100 uA over a 1 ns step is moved by volts. What makes
+   this one step fail has not been traced further.
 
 Supply ramp stopped at slow with every accepted point inside the rails
    At slow the 20-cycle cost run stopped at 19.7 ns, with VDD at 0.43 V. A copy saved at 0.01 ns
@@ -171,7 +179,7 @@ Supply ramp stopped at slow with every accepted point inside the rails
    ramp in 1 ns segments, as in the whole-macro benches, finished at typ and fast but stopped at slow
    at 62.1 us (cycle 155). Neither change is kept. Over three cycles of a 20-cycle run at reltol =
    1e-4, the node whose third difference bounds each step was a logic node of clkgen, the DAC
-   register or the comparator in about 80 % of the points (``p1_s``, ``ckd``, ``clk_n``, ``drv_n``,
+   register or the comparator at about three quarters of the points (``p1_s``, ``ckd``, ``clk_n``, ``drv_n``,
    the comparator's ``clr``, ``da`` and others, 8 to 20 points a cycle each), so the stops and the
    cost both come from the number of separate logic edges in a cycle.
 

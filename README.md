@@ -18,8 +18,7 @@ cancels the bridge's baseline imbalance on the carrier itself.
 
 Every analog block and the logic that acts during a conversion is a hand-written SPICE subcircuit on
 sg13_lv MOS and cap_cmim, and the whole modulator converts in ngspice at every corner from its CLK and
-RST_N pins. Every node stays within 0.2 V of the rails, except the bias block's start-up node at the end
-of the supply ramp at slow. The drawn core, the behavioural model and the
+RST_N pins, and every node stays within 0.2 V of the rails at every corner. The drawn core, the behavioural model and the
 trim search logic are not part of this release, and the open items are listed in `signoff/pending`.
 
 ## Results
@@ -45,25 +44,27 @@ minutes.
 | OTA white input noise, .noise estimate | <= 9.5 nV/rtHz | 7.68 nV/rtHz | 7.54 nV/rtHz | 8.49 nV/rtHz | `ota` |
 | in-band noise estimate at -6 dBFS | >= 78.4 dB | 78.67 dB | 78.82 dB | **78.25 dB, missed** | `ota` |
 | OTA supply current | (200 uA planned) | 244 uA | 204 uA | 295 uA | `ota` |
-| CMFB error 16 cycles after a 100 mV kick | <= 1 % | 0.17 % | 0.23 % | 0.55 % | `cmfb` |
+| CMFB error 16 cycles after a 100 mV kick | <= 1 % | 0.17 % | 0.22 % | 0.55 % | `cmfb` |
 | bias start-up after a 10 us ramp | <= 20 us | 6.6 us | 7.5 us | 6.4 us | `bias` |
 | res1 settling to 0.05 %, from the P2 edge | <= 195 ns | | 165.4 ns | | `settle` |
 | trim range, positive and negative | >= 240 fF | 379.0 fF | 414.9 fF | 343.0 fF | `trim_array` |
 | largest trim step, worst of 5 samples | <= 8 fF | 6.24 fF | 6.83 fF | 5.68 fF | `trim_array` |
 | smallest trim step, worst of 5 samples | >= 0 fF | 5.77 fF | 6.32 fF | 5.26 fF | `trim_array` |
-| worst node beyond the rails, x = +250 fF, from t = 0 | <= 200 mV | 174.7 mV | **237.7 mV, missed** | 149.7 mV | `rails` |
+| worst node beyond the rails, x = +250 fF, from t = 0 | <= 200 mV | 144.9 mV | 182.8 mV | 149.7 mV | `rails` |
 | the same at x = -350 fF | <= 200 mV | 193.2 mV | | | `rails_span` |
-| the same with a +200 fF baseline and code -33 | <= 200 mV | 174.7 mV | | | `rails_trim` |
-| the same with the code stepped every 8 cycles | <= 200 mV | 174.7 mV | | | `rails_step` |
+| the same with a +200 fF baseline and code -33 | <= 200 mV | 145.0 mV | | | `rails_trim` |
+| the same with the code stepped every 8 cycles | <= 200 mV | 148.9 mV | | | `rails_step` |
 | worst plate beyond the rails while converting, x = +250 fF | <= 200 mV | 145.0 mV | 165.1 mV | 152.6 mV | `mod` |
 | clkgen, dac and comp finish 176 cycles at reltol = 1e-3 | 1 | **0, missed** | 1 | 1 | `edges` |
 | phase order and function errors | 0 | 0 | 0 | 0 | `phases` |
 | shortest P1/P2 non-overlap gap | >= 1 ns | 2.81 ns | 5.23 ns | 1.81 ns | `phases` |
 | shortest lead from a summing-side switch to its drive plate | >= 0.5 ns | 1.82 ns | 3.42 ns | 1.11 ns | `phases` |
 
-The worst node of `rails` at typ and slow is the bias block's start-up node at the end of the
-supply ramp, and at fast a storage plate of res1 just after reset. At typ the `edges` run stops at
-cycle 85 of 176. Both misses stand in `signoff/pending`.
+The worst node of `rails` is the inner node of a DAC capacitor of res2 just after reset at typ, the bench's electrode node
+behind SUMP at slow (15.1 us), and a storage plate of res1 just after reset at fast. The bias block's
+start-up node, which went 238 mV below VSS during the supply ramp at slow, is now coupled to VDD
+(`doc/failures.rst`). At typ the `edges` run stops at cycle 85 of 176, which stands in
+`signoff/pending` with its three attempts.
 
 The conversions (`mod`, `mod_span`) run 16 reset cycles, then a 128-cycle triangular window after 32
 settling cycles. The estimate is 2·C_DAC·D with C_DAC measured in the same run.
@@ -82,17 +83,26 @@ array, converts at code zero with a seeded baseline imbalance near +-200 fF, app
 cancels that offset on those weights as pins and converts again. The specification's residual needs
 the code found by the search logic, which is not built, so the bench prints its residual as
 `nearest_residual_ff`. Its 18 conversions take over an hour on 8 cores at reltol = 1e-4, so it runs
-outside CI. It was run at typ alone on this netlist (`signoff sim sweeps/residual.toml trim --corner
-typ`, three samples), and slow and fast have not been run.
+outside CI. It was run on this netlist with three samples at each corner (`signoff sim
+sweeps/residual.toml trim --corner slow,fast -j 6`, then `--corner typ -j 3`), and every one of its
+conversions finished.
 
 | corner | imbalance | offset at code zero | code | nearest-code residual (limit 8 fF) | worst plate |
 |---|---|---|---|---|---|
-| typ, sample 1 | +191 fF | +193.37 fF | -32 | 1.92 fF | 156.7 mV |
-| typ, sample 2 | -182 fF | -183.23 fF | +30 | 1.92 fF | 161.6 mV |
-| typ, sample 3 | +200 fF | +200.67 fF | -33 | 0.96 fF | 149.3 mV |
+| typ, sample 1 | +191 fF | +193.13 fF | -32 | 1.92 fF | 156.7 mV |
+| typ, sample 2 | -182 fF | -183.37 fF | +30 | 1.93 fF | 161.6 mV |
+| typ, sample 3 | +200 fF | +201.03 fF | -33 | 0.96 fF | 149.3 mV |
+| slow, sample 1 | +191 fF | +191.14 fF | -29 | 0.00 fF | 177.4 mV |
+| slow, sample 2 | -182 fF | -181.96 fF | +28 | 1.06 fF | 169.3 mV |
+| slow, sample 3 | +200 fF | +200.33 fF | -30 | 2.11 fF | 181.2 mV |
+| fast, sample 1 | +191 fF | +192.75 fF | -35 | 0.00 fF | 150.0 mV |
+| fast, sample 2 | -182 fF | -183.08 fF | +34 | 3.49 fF | 160.6 mV |
+| fast, sample 3 | +200 fF | +200.81 fF | -37 | 0.00 fF | 155.8 mV |
 
-The charge run gives bit weights within 0.6 % of their nominal 6, 12, ... 192 fF in these samples, so
-the nearest code on them leaves less than one unit.
+The charge run gives a unit of about 6.0 fF at typ, 6.6 fF at slow and 5.4 fF at fast, and binary bit
+weights within 0.6 % in these samples, so the nearest code on them leaves less than one unit. The
+estimate of a 128-cycle window moves in steps of 2·C_DAC over the window's sum of weights (0.87 fF at
+fast to 1.06 fF at slow), so a residual of 0.00 fF is within half a step of zero.
 
 ## Simulation cost
 
@@ -125,10 +135,21 @@ every accepted point inside the rails. The whole-macro runs therefore keep signo
 written in 1 ns segments, which adds 50 points once (`doc/failures.rst`). The miss and its attempts
 stand in `signoff/pending` under `transient_cost`.
 
+The step is set by the logic. Copies of the 20-cycle run at typ that differ from it in one setting
+took these Newton iterations over the whole run (reset included), against 77.9 thousand at reltol =
+1e-4: 56.8 thousand at reltol = 3e-4, 58.3 thousand with trtol = 20, 59.8 thousand with trapezoidal
+integration and 37.7 thousand at reltol = 1e-3. None of them reaches 1.8 s. Over three cycles of the
+reference run, the node with the largest third difference at each accepted point (the one that
+bounds the step) was a logic node of clkgen, the DAC register or the comparator at about three
+quarters of the points, each of about 30 such nodes taking 5 to 20 points a cycle. The cost
+therefore follows the number of separate logic edges in a cycle, and the next clock generator must
+have fewer of them.
+
 Every conversion of CI finished at every corner. `make ceilings` reran the four conversions of CI at
-step ceilings of 5 ns and 20 ns, with the netlist of commit bc9338b. At 5 ns all four finished. At
-20 ns three finished, and `mod` at slow stopped at a CLK rising edge at 41.0 us (cycle 101), which
-stands in `doc/failures.rst` as an open failure.
+step ceilings of 5 ns and 20 ns, after a local `signoff run signoff/ardiq.toml` of this netlist. At
+5 ns all four finished. At 20 ns three finished, and `mod` at slow stopped at a CLK rising edge at
+41.0 us (cycle 101), as it did on the netlist of commit bc9338b. It stands in `doc/failures.rst` as
+an open failure and in `signoff/pending` under `step_ceilings`.
 
 In the clean-clone run of `.ci/run` (commit bc9338b, 8 cores, empty HOME, beside a copy of the
 shared documents) the spec check of `signoff run signoff/ardiq.toml` took 1040 s and the whole of
