@@ -18,8 +18,9 @@ cancels the bridge's baseline imbalance on the carrier itself.
 
 Every analog block and the logic that acts during a conversion is a hand-written SPICE subcircuit on
 sg13_lv MOS and cap_cmim, and the whole modulator converts in ngspice at every corner from its CLK and
-RST_N pins, and every node stays within 0.2 V of the rails at every corner. The drawn core, the behavioural model and the
-trim search logic are not part of this release, and the open items are listed in `signoff/pending`.
+RST_N pins, and every node stays within 0.2 V of the rails at every corner. The drawn core, the
+behavioural model and the trim search logic are not part of this release, and the open items are
+listed in `signoff/pending`.
 
 ## Results
 
@@ -27,10 +28,9 @@ Corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast
 passives bcs). Every figure below is from the schematic, that is the hand-written netlist with its
 estimated wire loads. Noise from .noise is an estimate, since ngspice has no periodic noise analysis.
 
-The figures come from one clean-clone run of `.ci/run` on 8 cores (commit bc9338b), which took
-17.5 minutes and ended `SIGNOFF OPEN`, unless a row names another run. A second clean-clone run, of
-commit ed89165 (documents and the trim bench's runner changed since), gave the same figures in 19.9
-minutes.
+The figures come from one clean-clone run of `.ci/run` on 8 cores (commit 4280440), which took 23.2
+minutes and ended `SIGNOFF OPEN`, unless a row names another run. A local `signoff run
+signoff/ardiq.toml` of the same netlist gave the same figures in every row.
 
 | row | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -60,11 +60,11 @@ minutes.
 | shortest P1/P2 non-overlap gap | >= 1 ns | 2.81 ns | 5.23 ns | 1.81 ns | `phases` |
 | shortest lead from a summing-side switch to its drive plate | >= 0.5 ns | 1.82 ns | 3.42 ns | 1.11 ns | `phases` |
 
-The worst node of `rails` is the inner node of a DAC capacitor of res2 just after reset at typ, the bench's electrode node
-behind SUMP at slow (15.1 us), and a storage plate of res1 just after reset at fast. The bias block's
-start-up node, which went 238 mV below VSS during the supply ramp at slow, is now coupled to VDD
-(`doc/failures.rst`). At typ the `edges` run stops at cycle 85 of 176, which stands in
-`signoff/pending` with its three attempts.
+The worst node of `rails` is the inner node of a DAC capacitor of res2 just after reset at typ, the
+bench's electrode node behind SUMP at slow (15.1 us), and a storage plate of res1 just after reset at
+fast. The bias block's start-up node, which went 238 mV below VSS during the supply ramp at slow, is
+now coupled to VDD (`doc/failures.rst`). At typ the `edges` run stops at cycle 85 of 176. It stands
+in `signoff/pending` with the two changes tried on it, each of which moved the stop elsewhere.
 
 The conversions (`mod`, `mod_span`) run 16 reset cycles, then a 128-cycle triangular window after 32
 settling cycles. The estimate is 2·C_DAC·D with C_DAC measured in the same run.
@@ -101,8 +101,9 @@ conversions finished.
 
 The charge run gives a unit of about 6.0 fF at typ, 6.6 fF at slow and 5.4 fF at fast, and binary bit
 weights within 0.6 % in these samples, so the nearest code on them leaves less than one unit. The
-estimate of a 128-cycle window moves in steps of 2·C_DAC over the window's sum of weights (0.87 fF at
-fast to 1.06 fF at slow), so a residual of 0.00 fF is within half a step of zero.
+estimate of a 128-cycle window is quantized. In these runs it moved in steps of 0.87 fF at fast,
+0.96 fF at typ and 1.06 fF at slow, in proportion to C_DAC, so a residual of 0.00 fF is within half a
+step of zero.
 
 ## Simulation cost
 
@@ -151,12 +152,13 @@ step ceilings of 5 ns and 20 ns, after a local `signoff run signoff/ardiq.toml` 
 41.0 us (cycle 101), as it did on the netlist of commit bc9338b. It stands in `doc/failures.rst` as
 an open failure and in `signoff/pending` under `step_ceilings`.
 
-In the clean-clone run of `.ci/run` (commit bc9338b, 8 cores, empty HOME, beside a copy of the
-shared documents) the spec check of `signoff run signoff/ardiq.toml` took 1040 s and the whole of
-`.ci/run` 1051 s, 17.5 minutes, within the 30 minutes planned, and it ended `SIGNOFF OPEN`. An earlier
-`signoff run` of the same netlist, timed with `time`, took 20.8 minutes and 129 CPU minutes (with the
-three cost runs beside it for part of the time), within the 3 CPU hours. The trim bench's 18
-conversions of 177 cycles would add about 4.5 CPU hours, which is why it runs outside CI
+In the clean-clone run of `.ci/run` (commit 4280440, 8 cores, empty HOME, beside a copy of the
+shared documents) the spec check of `signoff run signoff/ardiq.toml` took 1376 s and the whole of
+`.ci/run` 1389 s, 23.2 minutes, within the 30 minutes planned, and it ended `SIGNOFF OPEN`. Its
+simulations and measurements each run on one thread, and their wall-clock spans add up to 151
+minutes, so the run used at most about 2.5 CPU hours of the 3. The 13 transients that report
+`rusage` (the conversions, the four `rails` benches and `edges`) took 130 of those minutes. The trim
+bench's 18 conversions of 177 cycles would add about 5 CPU hours, which is why it runs outside CI
 (`make residual`).
 
 ## Getting started
