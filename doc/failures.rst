@@ -140,7 +140,7 @@ Conversions stopped at a CLK edge once the step guides were removed
 
 Conversions at reltol = 1e-3 stopped at random (open)
    With the rebuilt blocks, ``edges`` finished 176 cycles at reltol = 1e-3 at every corner (before the
-   comparator's latch stack nodes got 3 fF, see the next entries), and a
+   comparator's latch stack nodes got 3 fF, see below), and a
    81-cycle ``rails`` run at typ and the 20-cycle cost runs at every corner finished too, at 230 to
    345 points a cycle. In the first full run at that tolerance, 7 of 13 conversions stopped. Five
    stopped 2 to 3 ns after a CLK rising edge and two 80 to 95 ns after the falling edge, where the
@@ -179,9 +179,10 @@ Supply ramp stopped at slow with every accepted point inside the rails
    ramp in 1 ns segments, as in the whole-macro benches, finished at typ and fast but stopped at slow
    at 62.1 us (cycle 155). Neither change is kept. Over three cycles of a 20-cycle run at reltol =
    1e-4, the node whose third difference bounds each step was a logic node of clkgen, the DAC
-   register or the comparator at about three quarters of the points (``p1_s``, ``ckd``, ``clk_n``, ``drv_n``,
-   the comparator's ``clr``, ``da`` and others, 8 to 20 points a cycle each), so the stops and the
-   cost both come from the number of separate logic edges in a cycle.
+   register or the comparator at about three quarters of the points (``p1_s``, ``ckd``, ``clk_n``,
+   ``drv_n``, the comparator's ``clr``, ``da`` and others, 8 to 20 points a cycle each). The cost
+   therefore comes from the number of separate logic edges in a cycle, and the stops come at such
+   edges.
 
 Comparator latch stack node above VDD
    In the first ``rails`` run at reltol = 1e-3 the inner node of a PMOS stack of the comparator's
