@@ -146,6 +146,25 @@ quarters of the points, each of about 30 such nodes taking 5 to 20 points a cycl
 therefore follows the number of separate logic edges in a cycle, and the next clock generator must
 have fewer of them.
 
+A floor for that clock generator was measured on scratch copies of the 20-cycle run at typ, which
+are not kept in the repository. clkgen's outputs were first saved over a 36-cycle run of the same
+bench, and a copy of the macro then took its 31 outputs from behavioural sources that replay those
+edges (each edge at its recorded time, with a tanh ramp of its recorded rise time). Four runs went at
+once on 8 cores:
+
+| clkgen in the run | MOS | CPU s a cycle | points a cycle | iterations a point |
+|---|---|---|---|---|
+| transistors (this netlist) | 419 | 3.81 | 742 | 3.42 |
+| behavioural, recorded edges | 277 | 2.07 | 614 | 3.23 |
+| behavioural, edges 3 times slower | 277 | 1.74 | 496 | 3.30 |
+| behavioural, edges 6 times slower | 277 | 1.64 | 461 | 3.34 |
+
+So the switched network behind clkgen takes most of the points on its own, slower phase edges save
+about a quarter of them, and a clock generator of no devices with slow edges would leave the cycle
+within about 10 % of 1.8 s. Its 31 outputs need at least 62 MOS of buffers, so 320 MOS also needs
+fewer devices in the other blocks. The CPU figures of this batch are lower than those of the table
+above, which ran on another day; only the ratios within one batch compare.
+
 Every conversion of CI finished at every corner. `make ceilings` reran the four conversions of CI at
 step ceilings of 5 ns and 20 ns, after a local `signoff run signoff/ardiq.toml` of this netlist. At
 5 ns all four finished. At 20 ns three finished, and `mod` at slow stopped at a CLK rising edge at
