@@ -215,4 +215,27 @@ XW25 xo VSS cparasitic c=2f
 XW26 el VSS cparasitic c=2f
 XW27 xn VSS cparasitic c=5f
 XW28 xp VSS cparasitic c=5f
+
+* edge-rate capacitors
+* 20 fF on each internal logic node and on the register clocks keeps every edge of clkgen, dac and
+* comp below 6 V/ns, against 12 V/ns without. At the faster edges one Newton iterate of a clock-edge
+* step moved a node by volts, and the kit's PSP 103, which has no voltage limiting, could run away.
+XE1 clk_n VSS cap_cmim w=3.7u l=3.7u
+XE2 ckd_n VSS cap_cmim w=3.7u l=3.7u
+XE3 ckd VSS cap_cmim w=3.7u l=3.7u
+XE4 g VSS cap_cmim w=3.7u l=3.7u
+XE5 x VSS cap_cmim w=3.7u l=3.7u
+XE6 pm VSS cap_cmim w=3.7u l=3.7u
+XE7 pm_n VSS cap_cmim w=3.7u l=3.7u
+XE8 ps VSS cap_cmim w=3.7u l=3.7u
+XE9 par VSS cap_cmim w=3.7u l=3.7u
+XE10 qt VSS cap_cmim w=3.7u l=3.7u
+XE11 q1 VSS cap_cmim w=3.7u l=3.7u
+XE12 q1_n VSS cap_cmim w=3.7u l=3.7u
+XE13 xo VSS cap_cmim w=3.7u l=3.7u
+XE14 el VSS cap_cmim w=3.7u l=3.7u
+XE15 DRV VSS cap_cmim w=3.7u l=3.7u
+XE16 DRV_N VSS cap_cmim w=3.7u l=3.7u
+XE17 MCLK VSS cap_cmim w=3.7u l=3.7u
+XE18 MCLK_N VSS cap_cmim w=3.7u l=3.7u
 .ends clkgen

@@ -57,4 +57,10 @@ XW8 clr VSS cparasitic c=2f
 XW9 dec_n VSS cparasitic c=2f
 XW10 sr_a VSS cparasitic c=3f ; stack node held against the gate kick of XM22
 XW11 sr_b VSS cparasitic c=3f
+
+* edge-rate capacitors, 20 fF as in clkgen
+XE1 set VSS cap_cmim w=3.7u l=3.7u
+XE2 clr VSS cap_cmim w=3.7u l=3.7u
+XE3 dec_n VSS cap_cmim w=3.7u l=3.7u
+XE4 DEC VSS cap_cmim w=3.7u l=3.7u
 .ends comp

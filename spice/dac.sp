@@ -59,4 +59,11 @@ XW5 s VSS cparasitic c=2f
 XW6 vreg VSS cparasitic c=3f
 XW7 mx VSS cparasitic c=4f ; two drivers on each of the DAC plates' two sides
 XW8 mx_n VSS cparasitic c=4f
+
+* edge-rate capacitors, 20 fF as in clkgen
+* The slave side (s, vreg, mx) has none, since BS must follow DRV within 8 ns of P1.
+XE1 dec_n VSS cap_cmim w=3.7u l=3.7u
+XE2 m VSS cap_cmim w=3.7u l=3.7u
+XE3 m_n VSS cap_cmim w=3.7u l=3.7u
+XE4 m_b VSS cap_cmim w=3.7u l=3.7u
 .ends dac
