@@ -280,6 +280,9 @@ gave the following cases.
      - A rails row alone can pass a netlist that stops.
      - blocking
      - A run that does not reach its stop time fails its bench, ``edges`` must finish 176 cycles at
-       reltol = 1e-3 at every corner, and every net carries its wire load.
+       reltol = 1e-3 at every corner, and every net carries its wire load. The logic nodes of clkgen,
+       dac and comp carry 20 fF edge-rate capacitors, since ``edges`` had stopped in about one run in
+       three at other step ceilings and at the crossings.
      - ``edges`` (row ``edges_finished``), ``benches/rails.tcl`` (a short record fails), the
-       conversions' demodulation (too few clock edges fails).
+       conversions' demodulation (too few clock edges fails). Outside CI, ``edges`` at step ceilings
+       of 8 to 12 ns and at the crossings (``doc/failures.rst``, ``doc/crossings.rst``).

@@ -169,20 +169,32 @@ Supply ramp stopped at slow with every accepted point inside the rails
    to kilovolts. The bench's supply ramps are now written in 1 ns segments, whose corners keep the
    steps short for the first 50 ns only, and all three corners ran through.
 
-``edges`` at typ stopped at cycle 85 (open)
+``edges`` stopped in about one run in three
    The ``edges`` run at typ stopped at 34.77 us, 4 ns after a CLK rising edge, as ckd_n fell behind
-   the slow ramp of clk_d2. The last accepted steps had grown to 0.45 ns, and every accepted point was
-   within 55 mV of the rails. A PSP 103 compiled here from the kit's Verilog-A (OpenVAF-reloaded) ran
-   the same deck past the stop, and the kit's compiled model differs from that build, so the
-   diagnostic build cannot name the device that ran away. The stop moves with any change to the
-   netlist or the bench. 15 fF on ckd_n instead of 5 fF stopped the run at cycle 43, and the supply
-   ramp in 1 ns segments, as in the whole-macro benches, finished at typ and fast but stopped at slow
-   at 62.1 us (cycle 155). Neither change is kept. Over three cycles of a 20-cycle run at reltol =
-   1e-4, the node whose third difference bounds each step was a logic node of clkgen, the DAC
-   register or the comparator at about three quarters of the points (``p1_s``, ``ckd``, ``clk_n``,
-   ``drv_n``, the comparator's ``clr``, ``da`` and others, 8 to 20 points a cycle each). The cost
-   therefore comes from the number of separate logic edges in a cycle, and the stops come at such
-   edges.
+   the slow ramp of clk_d2. The last accepted steps had grown to 0.45 ns, and every accepted point
+   was within 55 mV of the rails. The stop was not tied to one edge. Copies of the bench that differ
+   only in the step ceiling (7 to 13 ns) stopped in 5 of 17 runs over the three corners and the four
+   crossings (typ 1 of 7, slow 2 of 3, fast 0 of 3, crossings 2 of 4), a few ns after a CLK rising
+   edge, at the release of reset and once during the supply ramp. Loading ckd_n alone with 30 fF
+   still stopped in 4 of 13, 5 fF instead of 2 fF on clkgen's inner nodes in 1 of 3, and a faster second delay stage in
+   1 of 3 with wrong decisions in another. Saved at every point, the logic nodes of clkgen, dac and
+   comp moved at up to 12 V/ns, so one Newton iterate over a 0.5 ns step could move such a node by
+   volts, and the kit's PSP 103 has no voltage limiting.
+
+   Fourteen internal logic nodes of clkgen, the register clocks (DRV, MCLK and their complements),
+   the master of the DAC register (dec_n, m, m_n, m_b) and the comparator's buffers and decision
+   latch (set, clr, dec_n, DEC) now carry a 20 fF MIM capacitor each, 26 in all, which keeps every
+   edge of the three blocks below 6 V/ns. The DAC slave's own nodes are left bare, since BS must
+   follow DRV within 8 ns of P1 (with them, ``phases`` found BS wrong in 5 cycles at typ and 10 at
+   fast). Without the register clocks the same capacitors still stopped at ``ss_passive_bcs`` in 3
+   of 3 runs. With them, ``edges`` finished every run: the three corners at ceilings of 8, 9, 11 and
+   12 ns, the four crossings at 10 ns, ``ss_passive_bcs`` at 8, 9 and 11 ns as well and
+   ``fast_hot_low`` at 12 ns, and CI's runs at 10 ns.
+
+   Over three cycles of a 20-cycle run at reltol = 1e-4 on the netlist before these capacitors, the
+   node whose third difference bounds each step was a logic node of clkgen, the DAC register or the
+   comparator at about three quarters of the points (``p1_s``, ``ckd``, ``clk_n``, ``drv_n``, the
+   comparator's ``clr``, ``da`` and others, 8 to 20 points a cycle each).
 
 Comparator latch stack node above VDD
    In the first ``rails`` run at reltol = 1e-3 the inner node of a PMOS stack of the comparator's
