@@ -66,25 +66,22 @@ project's root with
     signoff sim sweeps/crossings.toml BENCH --corner CROSSING -j 1 --out build/cross/BENCH-CROSSING
 
 with ``--samples 5`` added for ``trim_array``, whose step rows ask for five mismatch samples. The
-run folder keeps the deck, the log and ``spec/values.csv``. Signoff's fixed seeds were used, and at
-most two simulations ran at once. The six block benches ran at all four crossings, 24 runs in all.
-The whole-modulator benches (``mod``, ``mod_span`` and ``trim``) were not run, and neither was
-``make crossings`` as a whole, since it repeats exactly these runs.
-
-These runs were made on an earlier netlist. Since then the clock generator, the comparator, the
-trim array, the excitation drivers and the OTA have been rebuilt, and none of the runs below has
-been repeated on them, so every figure here is for the earlier blocks. The crossings are to be run
-again on this netlist, with ``edges`` and ``rails`` added, before the corners count as closed.
+run folder keeps the deck, the log and ``spec/values.csv``. Signoff's fixed seeds were used. The
+eight benches ran at all four crossings, 32 runs in all, on the netlist of commit 5bd2ede, the one
+with the edge-rate capacitors in clkgen, dac and comp. ``ota``, ``cmfb``, ``bias`` and ``trim_array``
+were run on the netlist just before it, which differs only in those three blocks, and none of their
+decks includes them. The conversions (``mod``, ``mod_span`` and ``trim``) were not run at the
+crossings, and neither was ``make crossings`` as a whole, since it repeats exactly these runs.
 
 Results
 -------
 
-A figure that misses the specification's limit, or that a run failed to produce, is marked as a
-miss. A run that gave no figure never counts as a pass.
+A figure that misses its limit, or that a run failed to produce, is marked as a miss. A run that gave
+no figure never counts as a pass. The rows from ``rails`` down are rows of our own.
 
 .. list-table::
    :header-rows: 1
-   :widths: 17 10 9 9 11 9 27 8
+   :widths: 24 12 10 10 10 10 12
 
    * - Row
      - Limit
@@ -92,182 +89,151 @@ miss. A run that gave no figure never counts as a pass.
      - ``fast_hot_low``
      - ``ss_passive_bcs``
      - ``ff_passive_wcs``
-     - Run (BENCH, with ``CROSSING`` as above)
-     - View
-   * - ``ota_gain``
-     - >= 55 dB
-     - 69.8
-     - 69.1
-     - 69.6
-     - 74.3
+     - Bench
+   * - ``ota_gain`` (dB)
+     - >= 55
+     - 69.9
+     - 68.8
+     - 70.9
+     - 74.2
      - ``ota``
-     - schematic
-   * - ``ota_phase_margin``
-     - >= 60 deg
+   * - ``ota_phase_margin`` (deg)
+     - >= 60
+     - 89.1
+     - 87.9
+     - 88.7
      - 88.4
-     - 87.0
-     - 88.1
-     - 87.7
      - ``ota``
-     - schematic
-   * - ``cmfb_stable``
-     - <= 1 %
-     - 0.18
+   * - ``cmfb_stable`` (%)
+     - <= 1
+     - 0.20
      - 0.49
-     - **1.14, miss**
-     - 0.39
+     - 0.78
+     - 0.41
      - ``cmfb``
-     - schematic
-   * - ``bias_startup``
-     - <= 20 us
+   * - ``bias_startup`` (us)
+     - <= 20
      - 6.9
      - 6.8
      - 7.8
      - 6.5
      - ``bias``
-     - schematic
-   * - ``trim_range_pos``
-     - >= 240 fF
+   * - ``trim_range_pos`` and ``_neg`` (fF)
+     - >= 240
      - 415.0
      - 343.1
      - 343.0
-     - 415.0
+     - 414.9
      - ``trim_array``
-     - schematic
-   * - ``trim_range_neg``
-     - >= 240 fF
-     - 415.0
-     - 343.1
-     - 343.0
-     - 415.0
+   * - ``trim_step``, worst of 5 samples (fF)
+     - <= 8
+     - 6.83
+     - 5.68
+     - 5.65
+     - 6.87
      - ``trim_array``
-     - schematic
-   * - ``trim_step``, worst of 5 samples
-     - <= 8 fF
-     - 6.77
-     - 5.60
-     - 5.60
-     - 6.77
-     - ``trim_array`` with ``--samples 5``
-     - schematic
-   * - ``trim_monotonic``, worst of 5 samples
-     - >= 0 fF
-     - 6.22
-     - 5.14
-     - 5.14
-     - 6.22
-     - ``trim_array`` with ``--samples 5``
-     - schematic
-   * - ``settling``
-     - <= 195 ns
-     - 153.2
-     - 65.9
-     - **no figure, miss** (simulator stop)
-     - 103.2
+   * - ``trim_monotonic``, worst of 5 samples (fF)
+     - >= 0
+     - 6.32
+     - 5.26
+     - 5.22
+     - 6.36
+     - ``trim_array``
+   * - ``settling`` (ns)
+     - <= 195
+     - 152.1
+     - 83.3
+     - 114.0
+     - 131.2
      - ``settle``
-     - schematic
+   * - ``rails`` (mV)
+     - <= 200
+     - 160.7
+     - 141.5
+     - 175.0
+     - 171.8
+     - ``rails``
+   * - ``edges_finished``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - ``edges``
+   * - ``phases_errors``
+     - 0
+     - **14, miss**
+     - 0
+     - 0
+     - 0
+     - ``phases``
+   * - ``phase_gap`` (ns)
+     - >= 1
+     - 6.02
+     - 2.86
+     - 4.99
+     - 2.44
+     - ``phases``
+   * - ``drive_lead`` (ns)
+     - >= 0.5
+     - 3.73
+     - 1.75
+     - 3.09
+     - 1.48
+     - ``phases``
+   * - ``ota_white_noise`` (nV/rtHz)
+     - <= 9.5
+     - **9.74, miss**
+     - 8.94
+     - 6.80
+     - 9.47
+     - ``ota``
+   * - ``ota_crossover`` (MHz)
+     - <= 12
+     - 8.04
+     - 10.95
+     - **13.72, miss**
+     - 8.15
+     - ``ota``
+   * - ``noise_estimate`` (dB)
+     - >= 78.4
+     - **77.98, miss**
+     - **78.20, miss**
+     - 79.06
+     - **77.99, miss**
+     - ``ota``
 
-The trim figures follow the capacitor corner alone, as expected of a cap_cmim array driven from
-VREF. The full-scale step in ``settle`` is 458 mV at ``fast_hot_low`` against about 400 mV at the
-others, because the bridge's charge is fixed while the bcs storage capacitors are smaller.
+The worst node of ``rails`` is a DAC capacitor of res1 at both hot crossings, the electrode node
+behind SUMP at ``ss_passive_bcs`` and a storage plate of res1 just after reset at ``ff_passive_wcs``.
+The trim figures follow the capacitor corner alone, as expected of a cap_cmim array driven from VREF.
 
 Misses
 ------
 
-CMFB error at ``ss_passive_bcs``
-   The output common mode reads 1.14 mV off VCM 16 cycles after the kick, against 1 mV allowed. The
-   CMFB loop itself is fine, since the 100 mV kick is gone within one cycle. What remains is a static
-   offset. The common mode was already -0.72 mV before the kick and creeps on to about -1.2 mV by the
-   end of the run. A copy of the run with the node voltages saved shows the replica cascode MB3 in the
-   OTA's master branch in triode. VCP sits at 0.380 V and F2 at 0.373 V, so MB3 has 7 mV across it,
-   and F2 falls 44 mV below the folding nodes (0.417 V). MB2 then no longer copies the sinks, and the
-   refresh level moves. Two effects add up at this crossing. The bcs rsil resistor in the bias raises
-   its current (12.1 uA in the ``bias`` run, against 8.8 uA at ``slow_hot``), and the larger current
-   lowers VBP and drops more across the bcs rppd R2 (183 mV against 162 mV with wcs resistors). With the resistors at wcs and everything else unchanged, VCP
-   rises to 0.422 V, F2 sits within 1 mV of the folding nodes and the error is 0.16 %. With the
-   capacitors at wcs and the resistors at bcs the error stays at 1.1 %, so the resistor corner alone
-   causes it. This is the failure mode described in ``doc/failures.rst`` under "Replica cascode in
-   triode at slow", which R2 was sized for at wcs.
+DAC plates of res1 late at ``slow_hot``
+   ``phases`` wants every DAC plate within 10 % of its level by 40 ns after the phase edge. At ss,
+   1.08 V and 85 C the D1 plates rise to 90 % only 39 to 40 ns after DRV, which itself comes 3.7 ns
+   after the phase, so 14 plate checks fail. Their falls take 20 ns, and the D2 plates rise in
+   21 ns. D1 carries two 250 fF units on the same l = 0.5 um drivers as D2's one unit, and the pull-up
+   from VREF is the weaker side when hot. The plates still settle long before the summing-side switch
+   opens, about 190 ns after the phase edge. A copy with the D1 pull-ups at 0.8 um instead of 0.6 um
+   met ``phases`` here and kept ``rails`` at the three corners within 183 mV and ``rails_span`` at
+   198.4 mV, but its conversions have not been run, so it is not part of this netlist. The miss stays
+   listed under ``crossings`` in ``signoff/pending``.
 
-No settling figure at ``ss_passive_bcs``
-   ngspice stopped with "Timestep too small ... trouble with node vdd" at 487 ns, during the 1 us
-   supply ramp, when VDD was about 0.53 V. The clock has not started by then. A copy of the deck run
-   with every node saved shows the clock generator resolving its logic all at once in the last steps
-   before the stop. The gap flag (``x``) rises from 0.31 V to 0.52 V while both counter masters
-   (``m0``, ``m1``) and the late delivery controls (DAD, DBD) fall to ground. At ss and 0 C the
-   thresholds are high, so the logic stays undecided up to about half the supply and then switches
-   together. The stop does not depend on the passives. The same copy stops at ss and 0 C with every
-   combination of bcs and wcs resistors and capacitors (at 487 to 597 ns), and the locked slow corner
-   stops at 597 ns on this tree as well (``signoff sim signoff/ardiq.toml settle --corner slow``).
-   The 152.1 ns at slow in the README was committed on the OTA branch, before the clock generator
-   rework was merged. With
-   a 10 ns supply ramp in a copy of the deck the start-up passes and res1 settles in 108.3 ns, so the
-   resonator would meet the row here. That copy is a diagnosis only, and the row stays a miss at this
-   crossing. It is the time-step failure already open in ``doc/failures.rst``, now met at the start-up
-   of the clock generator instead of at a clock edge.
+OTA noise rows when hot
+   At 85 C the in-band estimate falls to 77.98 to 78.20 dB at three crossings, against 78.25 dB at
+   the fast corner, which already misses (``signoff/pending``). The kT/C term reaches -82.5 dBc and
+   the released pair -83.8 dBc with wcs capacitors, because the switched capacitance grows while the
+   sensor's signal charge does not. The white noise reaches 9.74 nV/rtHz at ``slow_hot``, where the
+   pair's current is lowest (205 uA for the OTA).
 
-Other figures
--------------
+Loop crossover at ``ss_passive_bcs``
+   The bcs resistor in the bias raises the OTA current to 277 uA while the capacitors shrink, so the
+   loop crossover reaches 13.7 MHz with 88.7 degrees of phase margin. The row bounds the noise
+   bandwidth, and the noise estimate there is the best of the crossings (79.06 dB), so the miss costs
+   nothing in noise, but the row is missed and stays listed.
 
-These figures have no row in the configuration, but they moved enough to be worth knowing.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 11 11 11 11 12
-
-   * - Figure
-     - Plan
-     - ``slow_hot``
-     - ``fast_hot_low``
-     - ``ss_passive_bcs``
-     - ``ff_passive_wcs``
-     - Bench
-   * - non-overlap gap (ns)
-     - 2 to 5
-     - 3.24
-     - 1.68
-     - 2.86
-     - 1.33
-     - ``phases``
-   * - phases checks failed, of 335
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - ``phases``
-   * - loop crossover (MHz)
-     - 12
-     - 8.6
-     - 11.5
-     - 13.7
-     - 8.8
-     - ``ota``
-   * - OTA supply current (uA)
-     - 280
-     - 227
-     - 318
-     - 308
-     - 233
-     - ``ota``
-   * - in-band noise estimate at -6 dBFS (dB)
-     - 78.4
-     - 77.85
-     - 78.08
-     - 78.91
-     - 77.88
-     - ``ota``
-
-The non-overlap gap falls below the planned 2 ns at both fast crossings, although every check of the
-``phases`` bench passed. The noise estimate falls below the specification's 78 dB peak SNDR at
-``slow_hot`` and ``ff_passive_wcs``. That row is judged on the behavioural model, which is not built
-yet, so this is an early warning rather than a miss. At 85 C with wcs capacitors the kT/C term
-reaches -82.5 dBc and the released pair -83.9 dBc, because the switched capacitance grows while the
-sensor's signal charge does not. At ``ss_passive_bcs`` the larger bias current lifts the loop crossover
-to 13.7 MHz with 88 degrees of phase margin.
-
-The logs also hold a few warnings that did not affect a figure. The kit's resistor model warns that
-V(i1,c) exceeds vmax during gmin stepping of the operating points in ``ota`` at ``fast_hot_low``
-and ``ff_passive_wcs``. One code of the nominal ``trim_array`` run at ``ss_passive_bcs`` reported a
-singular matrix at xtrim.dn3 before gmin stepping solved it, and every code of every trim run
-settled.
+The ``ota`` logs at ``slow_hot``, ``fast_hot_low`` and ``ss_passive_bcs`` also hold the kit's
+resistor-model warning that V(i1,c) exceeds vmax, printed around the gmin stepping of an operating
+point. The operating points then converged, and these logs were not read further.

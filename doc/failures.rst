@@ -149,7 +149,7 @@ Conversions at reltol = 1e-3 stopped at random (open)
    slightly, ran the same deck past the stop. The whole-macro runs keep reltol = 1e-4, where every
    conversion of CI finished.
 
-A 20 ns ceiling stopped ``mod`` at slow (open)
+A 20 ns ceiling stopped ``mod`` at slow
    Run again by ``make ceilings`` with a 20 ns ceiling in place of 10 ns, ``mod`` at slow stopped at a
    CLK rising edge at 41.0 us, cycle 101. At 5 ns all four conversions of CI finished, and at 20 ns the
    other three did. The netlist with the bias block's new start-up capacitor stopped at the same
@@ -160,7 +160,8 @@ A 20 ns ceiling stopped ``mod`` at slow (open)
    edges had first iterates with clkgen's clk_n at -3.7 V and p1_s at -2.5 V. The Newton update of a
    node that a device has just started to pull is about its current times the step over its
    capacitance, so a node of a few fF pulled by 100 uA over a 1 ns step is moved by volts. What makes
-   this one step fail has not been traced further.
+   this one step fail has not been traced further. With the edge-rate capacitors of clkgen, dac and
+   comp (below), all four conversions of CI finished at 20 ns and at 5 ns, ``mod`` at slow included.
 
 Supply ramp stopped at slow with every accepted point inside the rails
    At slow the 20-cycle cost run stopped at 19.7 ns, with VDD at 0.43 V. A copy saved at 0.01 ns

@@ -28,15 +28,15 @@ Corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast
 passives bcs). Every figure below is from the schematic, that is the hand-written netlist with its
 estimated wire loads. Noise from .noise is an estimate, since ngspice has no periodic noise analysis.
 
-The figures come from one clean-clone run of `.ci/run` on 8 cores (commit 4280440), which took 23.2
-minutes and ended `SIGNOFF OPEN`, unless a row names another run. A local `signoff run
-signoff/ardiq.toml` of the same netlist gave the same figures in every row.
+The figures come from one clean-clone run of `.ci/run` on 8 cores (commit 5bd2ede, this netlist),
+unless a row names another run. That run ended `SIGNOFF FAIL` for one reason alone: it met `edges` at
+every corner while the row was still listed in `signoff/pending`, and the listing was then removed.
 
 | row | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
 | function: estimate error at x = +250 fF | <= 10 fF | 0.55 fF | 0.67 fF | 1.18 fF | `mod` |
 | function_typ: estimate error at x = -350 fF | <= 10 fF | 3.27 fF | | | `mod_span` |
-| supply current while converting, VDD and VREF | <= 700 uA at typ | 540.7 uA | 452.4 uA | 651.4 uA | `mod` |
+| supply current while converting, VDD and VREF | <= 700 uA at typ | 541.6 uA | 453.3 uA | 652.3 uA | `mod` |
 | OTA DC gain | >= 55 dB | 74.5 dB | 73.0 dB | 73.2 dB | `ota` |
 | OTA phase margin | >= 60 deg | 88.8 deg | 89.3 deg | 87.9 deg | `ota` |
 | OTA loaded GBW | (15 MHz planned) | 15.6 MHz | 14.0 MHz | 16.8 MHz | `ota` |
@@ -46,25 +46,32 @@ signoff/ardiq.toml` of the same netlist gave the same figures in every row.
 | OTA supply current | (200 uA planned) | 244 uA | 204 uA | 295 uA | `ota` |
 | CMFB error 16 cycles after a 100 mV kick | <= 1 % | 0.17 % | 0.22 % | 0.55 % | `cmfb` |
 | bias start-up after a 10 us ramp | <= 20 us | 6.6 us | 7.5 us | 6.4 us | `bias` |
-| res1 settling to 0.05 %, from the P2 edge | <= 195 ns | | 165.4 ns | | `settle` |
+| res1 settling to 0.05 %, from the P2 edge | <= 195 ns | | 167.2 ns | | `settle` |
 | trim range, positive and negative | >= 240 fF | 379.0 fF | 414.9 fF | 343.0 fF | `trim_array` |
 | largest trim step, worst of 5 samples | <= 8 fF | 6.24 fF | 6.83 fF | 5.68 fF | `trim_array` |
 | smallest trim step, worst of 5 samples | >= 0 fF | 5.77 fF | 6.32 fF | 5.26 fF | `trim_array` |
-| worst node beyond the rails, x = +250 fF, from t = 0 | <= 200 mV | 144.9 mV | 182.8 mV | 149.7 mV | `rails` |
-| the same at x = -350 fF | <= 200 mV | 193.2 mV | | | `rails_span` |
-| the same with a +200 fF baseline and code -33 | <= 200 mV | 145.0 mV | | | `rails_trim` |
-| the same with the code stepped every 8 cycles | <= 200 mV | 148.9 mV | | | `rails_step` |
-| worst plate beyond the rails while converting, x = +250 fF | <= 200 mV | 145.0 mV | 165.1 mV | 152.6 mV | `mod` |
-| clkgen, dac and comp finish 176 cycles at reltol = 1e-3 | 1 | **0, missed** | 1 | 1 | `edges` |
+| worst node beyond the rails, x = +250 fF, from t = 0 | <= 200 mV | 145.5 mV | 181.2 mV | 149.7 mV | `rails` |
+| the same at x = -350 fF | <= 200 mV | 199.0 mV | | | `rails_span` |
+| the same with a +200 fF baseline and code -33 | <= 200 mV | 145.5 mV | | | `rails_trim` |
+| the same with the code stepped every 8 cycles | <= 200 mV | 148.5 mV | | | `rails_step` |
+| worst plate beyond the rails while converting, x = +250 fF | <= 200 mV | 145.5 mV | 163.6 mV | 152.5 mV | `mod` |
+| clkgen, dac and comp finish 176 cycles at reltol = 1e-3 | 1 | 1 | 1 | 1 | `edges` |
 | phase order and function errors | 0 | 0 | 0 | 0 | `phases` |
-| shortest P1/P2 non-overlap gap | >= 1 ns | 2.81 ns | 5.23 ns | 1.81 ns | `phases` |
-| shortest lead from a summing-side switch to its drive plate | >= 0.5 ns | 1.82 ns | 3.42 ns | 1.11 ns | `phases` |
+| shortest P1/P2 non-overlap gap | >= 1 ns | 3.22 ns | 6.06 ns | 2.02 ns | `phases` |
+| shortest lead from a summing-side switch to its drive plate | >= 0.5 ns | 2.01 ns | 3.74 ns | 1.23 ns | `phases` |
 
 The worst node of `rails` is the inner node of a DAC capacitor of res2 just after reset at typ, the
 bench's electrode node behind SUMP at slow (15.1 us), and a storage plate of res1 just after reset at
 fast. The bias block's start-up node, which went 238 mV below VSS during the supply ramp at slow, is
-now coupled to VDD (`doc/failures.rst`). At typ the `edges` run stops at cycle 85 of 176. It stands
-in `signoff/pending` with the two changes tried on it, each of which moved the stop elsewhere.
+now coupled to VDD (`doc/failures.rst`). In `rails_span` the worst node is the inner node of res2's
+DAC capacitor on GN at 13.1 us, 199.0 mV below VSS, within 1 mV of the row. It read 193.2 mV before
+the edge-rate capacitors below, so this row has the least margin of all.
+
+The `edges` run had stopped at typ, and copies of it at other step ceilings and at the crossings
+stopped in about one run in three. The internal logic nodes of clkgen, the DAC register's master and
+the comparator's latch now carry 20 fF each, which keeps every logic edge below 6 V/ns, and `edges`
+has since finished in each of 23 runs: the three corners in CI and at ceilings of 8, 9, 11 and 12 ns,
+and the four crossings (`doc/failures.rst`).
 
 The conversions (`mod`, `mod_span`) run 16 reset cycles, then a 128-cycle triangular window after 32
 settling cycles. The estimate is 2·C_DAC·D with C_DAC measured in the same run.
@@ -83,21 +90,20 @@ array, converts at code zero with a seeded baseline imbalance near +-200 fF, app
 cancels that offset on those weights as pins and converts again. The specification's residual needs
 the code found by the search logic, which is not built, so the bench prints its residual as
 `nearest_residual_ff`. Its 18 conversions take over an hour on 8 cores at reltol = 1e-4, so it runs
-outside CI. It was run on this netlist with three samples at each corner (`signoff sim
-sweeps/residual.toml trim --corner slow,fast -j 6`, then `--corner typ -j 3`), and every one of its
-conversions finished.
+outside CI. It was run on this netlist with three samples at each corner (`make residual`, ending
+`SIGNOFF PASS residual`), and every one of its conversions finished.
 
 | corner | imbalance | offset at code zero | code | nearest-code residual (limit 8 fF) | worst plate |
 |---|---|---|---|---|---|
-| typ, sample 1 | +191 fF | +193.13 fF | -32 | 1.92 fF | 156.7 mV |
-| typ, sample 2 | -182 fF | -183.37 fF | +30 | 1.93 fF | 161.6 mV |
-| typ, sample 3 | +200 fF | +201.03 fF | -33 | 0.96 fF | 149.3 mV |
-| slow, sample 1 | +191 fF | +191.14 fF | -29 | 0.00 fF | 177.4 mV |
-| slow, sample 2 | -182 fF | -181.96 fF | +28 | 1.06 fF | 169.3 mV |
-| slow, sample 3 | +200 fF | +200.33 fF | -30 | 2.11 fF | 181.2 mV |
-| fast, sample 1 | +191 fF | +192.75 fF | -35 | 0.00 fF | 150.0 mV |
-| fast, sample 2 | -182 fF | -183.08 fF | +34 | 3.49 fF | 160.6 mV |
-| fast, sample 3 | +200 fF | +200.81 fF | -37 | 0.00 fF | 155.8 mV |
+| typ, sample 1 | +191 fF | +192.39 fF | -32 | 0.00 fF | 156.1 mV |
+| typ, sample 2 | -182 fF | -183.21 fF | +30 | 0.96 fF | 161.5 mV |
+| typ, sample 3 | +200 fF | +201.06 fF | -33 | 0.96 fF | 148.4 mV |
+| slow, sample 1 | +191 fF | +191.36 fF | -29 | 1.06 fF | 174.9 mV |
+| slow, sample 2 | -182 fF | -181.80 fF | +28 | 1.06 fF | 163.8 mV |
+| slow, sample 3 | +200 fF | +199.30 fF | -30 | 3.17 fF | 172.8 mV |
+| fast, sample 1 | +191 fF | +191.24 fF | -35 | 0.87 fF | 161.4 mV |
+| fast, sample 2 | -182 fF | -182.92 fF | +34 | 1.74 fF | 160.0 mV |
+| fast, sample 3 | +200 fF | +200.84 fF | -37 | 1.74 fF | 155.2 mV |
 
 The charge run gives a unit of about 6.0 fF at typ, 6.6 fF at slow and 5.4 fF at fast, and binary bit
 weights within 0.6 % in these samples, so the nearest code on them leaves less than one unit. The
@@ -111,27 +117,30 @@ The transient netlist of the whole macro holds 419 MOS: clkgen 142, res2 52, tri
 res1 32, dac 32, comp 26, exc 12 and bias 11, against the 320 budgeted. A cycle costs about
 points x iterations x devices x 5 us, since device evaluation is nearly all of the time.
 
-`make cost` (`sweeps/cost.toml`) runs 20 conversion cycles after reset at each corner, three runs at
-once, and reads `rusage` at the end of reset and at the end of the run. The rows at reltol = 1e-3 come
-from the same blocks before the comparator's latch stack nodes got 3 fF, with the tolerance set in the
-bench:
+`make cost` (`sweeps/cost.toml`) runs 20 conversion cycles after reset at each corner and reads
+`rusage` at the end of reset and at the end of the run. On this netlist it ran three runs at once,
+beside a scratch copy of the same three runs with `.option reltol=1e-3` in the deck (six runs on
+8 cores). CI's `mod` rows come from the clean-clone run of commit 5bd2ede.
 
 | run | reltol | typ | slow | fast |
 |---|---|---|---|---|
-| `make cost`, CPU s a cycle | 1e-4 | 4.62 | 5.60 | 4.36 |
-| `make cost`, accepted points a cycle | 1e-4 | 742 | 876 | 664 |
-| `make cost`, Newton iterations a point | 1e-4 | 3.42 | 3.43 | 3.41 |
-| `make cost`, CPU s a cycle | 1e-3 | 3.24 | 3.30 | 2.61 |
-| `make cost`, accepted points a cycle | 1e-3 | 315 | 345 | 283 |
-| CI's `mod`, CPU s a cycle over 177 cycles | 1e-4 | 5.56 | 6.44 | 5.19 |
-| CI's `mod`, accepted points a cycle | 1e-4 | 512 | 582 | 459 |
+| `make cost`, CPU s a cycle | 1e-4 | 4.05 | 4.68 | 3.60 |
+| `make cost`, accepted points a cycle | 1e-4 | 753 | 885 | 664 |
+| `make cost`, Newton iterations a point | 1e-4 | 3.34 | 3.37 | 3.31 |
+| copy at reltol = 1e-3, CPU s a cycle | 1e-3 | 1.77 | 2.23 | 1.64 |
+| copy at reltol = 1e-3, accepted points a cycle | 1e-3 | 316 | 356 | 290 |
+| copy at reltol = 1e-3, Newton iterations a point | 1e-3 | 3.70 | 3.85 | 3.68 |
+| CI's `mod`, CPU s a cycle over 177 cycles | 1e-4 | 4.01 | 4.70 | 3.52 |
+| CI's `mod`, accepted points a cycle | 1e-4 | 517 | 591 | 457 |
 
-The 20 cycles after reset cost more than a whole conversion's average (742 against 512 points a cycle
-at typ). The budget is 1.8 CPU s a cycle at the dearest corner, so the cost misses it by a factor
-of about 3. At reltol = 1e-3 the rebuilt blocks take about 300 points a cycle instead of about
-500 to 740, but 7 of 13 conversions of the first full run at that tolerance stopped (a few ns after a
-CLK rising edge, or where the first OTA's boosters come out of saturation at the end of slewing), with
-every accepted point inside the rails. The whole-macro runs therefore keep signoff's reltol = 1e-4, a
+The 20 cycles after reset cost more than a whole conversion's average (753 against 517 points a cycle
+at typ). The budget is 1.8 CPU s a cycle at the dearest corner, so at reltol = 1e-4 the cost misses
+it by a factor of about 2.6. At reltol = 1e-3 the blocks take about 300 points a cycle instead of
+about 500 to 750. Before the edge-rate capacitors, 7 of 13 conversions of the first full run at that
+tolerance stopped (a few ns after a CLK rising edge, or where the first OTA's boosters come out of
+saturation at the end of slewing), with every accepted point inside the rails. With them, the three
+20-cycle copies above finished, at 1.64 to 2.23 s a cycle, but no full conversion has been run at
+1e-3 on this netlist. The whole-macro runs therefore keep signoff's reltol = 1e-4, a
 10 ns ceiling and no breakpoints of their own, and only `edges` runs at 1e-3. Each supply ramp is
 written in 1 ns segments, which adds 50 points once (`doc/failures.rst`). The miss and its attempts
 stand in `signoff/pending` under `transient_cost`.
@@ -154,7 +163,7 @@ once on 8 cores:
 
 | clkgen in the run | MOS | CPU s a cycle | points a cycle | iterations a point |
 |---|---|---|---|---|
-| transistors (this netlist) | 419 | 3.81 | 742 | 3.42 |
+| transistors (commit 85339ce, before the edge-rate capacitors) | 419 | 3.81 | 742 | 3.42 |
 | behavioural, recorded edges | 277 | 2.07 | 614 | 3.23 |
 | behavioural, edges 3 times slower | 277 | 1.74 | 496 | 3.30 |
 | behavioural, edges 6 times slower | 277 | 1.64 | 461 | 3.34 |
@@ -162,23 +171,22 @@ once on 8 cores:
 So the switched network behind clkgen takes most of the points on its own, slower phase edges save
 about a quarter of them, and a clock generator of no devices with slow edges would leave the cycle
 within about 10 % of 1.8 s. Its 31 outputs need at least 62 MOS of buffers, so 320 MOS also needs
-fewer devices in the other blocks. The CPU figures of this batch are lower than those of the table
-above, which ran on another day; only the ratios within one batch compare.
+fewer devices in the other blocks. The CPU figures of a batch depend on what else the
+machine runs, so only the ratios within one batch compare.
 
 Every conversion of CI finished at every corner. `make ceilings` reran the four conversions of CI at
-step ceilings of 5 ns and 20 ns, after a local `signoff run signoff/ardiq.toml` of this netlist. At
-5 ns all four finished. At 20 ns three finished, and `mod` at slow stopped at a CLK rising edge at
-41.0 us (cycle 101), as it did on the netlist of commit bc9338b. It stands in `doc/failures.rst` as
-an open failure and in `signoff/pending` under `step_ceilings`.
+step ceilings of 5 ns and 20 ns, from the clean-clone run of commit 5bd2ede (the same netlist). All
+four finished at 5 ns and all four at 20 ns. On the netlist before the edge-rate capacitors, `mod` at
+slow had stopped at a CLK rising edge at 20 ns (`doc/failures.rst`).
 
-In the clean-clone run of `.ci/run` (commit 4280440, 8 cores, empty HOME, beside a copy of the
-shared documents) the spec check of `signoff run signoff/ardiq.toml` took 1376 s and the whole of
-`.ci/run` 1389 s, 23.2 minutes, within the 30 minutes planned, and it ended `SIGNOFF OPEN`. Its
-simulations and measurements each run on one thread, and their wall-clock spans add up to 151
-minutes, so the run used at most about 2.5 CPU hours of the 3. The 13 transients that report
-`rusage` (the conversions, the four `rails` benches and `edges`) took 130 of those minutes. The trim
-bench's 18 conversions of 177 cycles would add about 5 CPU hours, which is why it runs outside CI
-(`make residual`).
+In the clean-clone run of `.ci/run` (commit 5bd2ede, 8 cores, empty HOME, beside a copy of the
+shared documents) the spec check of `signoff run signoff/ardiq.toml` took 923 s and the whole of
+`.ci/run` 931 s, 15.5 minutes, within the 30 minutes planned, while a few single-thread `edges` runs
+shared the machine. Its simulations and measurements each run on one thread. The 13 transients that
+report `rusage` (the conversions, the four `rails` benches and `edges`) took 88.7 minutes together,
+and the other benches took about 21 minutes in the earlier run of commit 4280440, so the run used
+under 2 of the 3 CPU hours. The trim bench's 18 conversions of 177 cycles took 70 minutes on 8 cores
+beside `make ceilings` and the crossings, which is why it runs outside CI (`make residual`).
 
 ## Getting started
 
@@ -239,14 +247,15 @@ plates move over 12 to 16 ns, at about the pace of the bridge's own charge.
 Every drive plate moves only while its summing-side plate is held by a closed switch. The clock
 generator derives P1 and P2 from CLK and a delay line of inverters into MIM capacitors, with no loop,
 and two late edges from the same line. DRV follows the phases a few gates late, so the DAC plates take
-their decision level 1.1 to 3.4 ns after P2 rises and their reset level after P2 has fallen (fast to
+their decision level 1.2 to 3.7 ns after P2 rises and their reset level after P2 has fallen (fast to
 slow, `phases` bench). MCLK, the late P2 edge, rises after DRV has fallen and falls with CLK. The
 excitation and the trim plates follow EXL on the rising edge of MCLK, and res2's sampling pairs are
-shorted on it. Every level holds through the gaps, which last 1.8 to 5.2 ns. The excitation drivers
+shorted on it. Every level holds through the gaps, which last 2.0 to 6.1 ns. The excitation drivers
 are small, so the bridge's charge arrives over 11 to 23 ns, which the first OTA can follow. The DAC's
 register captures the comparator's decision while MCLK is high and closes when CLK rises, a few gates
 before P1 rises and the comparator resolves the next decision. A buffer keeps its input switch off the
-comparator's latch.
+comparator's latch. The internal logic nodes of the clock generator, the register and the
+comparator carry 20 fF each, so that no logic edge is faster than 6 V/ns.
 
 The summing nodes have no DC path during conversion. Their common mode is set while RST_N is low, when
 both resonators hold their summing nodes at VSS and their outputs at VCM, and it then follows the output
@@ -258,4 +267,4 @@ open, and the counter holds state 0, so the first cycle after reset has CPH = 0.
 
 - `doc/design_review.rst`: the review cases and the test or run that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
-- `doc/crossings.rst`: the block benches at the crossings, on the previous netlist.
+- `doc/crossings.rst`: the block benches at the crossings.
