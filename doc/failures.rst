@@ -211,6 +211,14 @@ DAC plates 0.46 V below VSS at the P2 edge
    P1 edge, both held through the gaps, and the plate drivers are small, so a 4 ns plate edge keeps
    the charge current through the 1 um summing-side switch low.
 
+D1 plates late at ``slow_hot`` (open)
+   At the ``slow_hot`` crossing (ss, 1.08 V, 85 C) the D1 plates rise to 90 % of VREF 39 to 40 ns
+   after DRV, later than the 40 ns after the phase edge that ``phases`` allows, and 14 plate checks
+   fail. D1 carries two 250 fF units on the same drivers as D2's one unit, and the PMOS pull-up is
+   the weaker side when hot. A copy with 0.8 um pull-ups met ``phases`` there and kept ``rails``
+   within 183 mV at the three corners and ``rails_span`` at 198.4 mV, but its conversions have not
+   been run, so it is not yet the netlist (``doc/crossings.rst``).
+
 Excitation moved while the summing nodes floated
    The counter moved EXL in the gap between P1 and P2, when every window is open, so the bridge and
    the trim plates pushed their charge onto floating summing nodes. EXL is now a latch of the counter

@@ -28,9 +28,9 @@ Corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast
 passives bcs). Every figure below is from the schematic, that is the hand-written netlist with its
 estimated wire loads. Noise from .noise is an estimate, since ngspice has no periodic noise analysis.
 
-The figures come from one clean-clone run of `.ci/run` on 8 cores (commit 5bd2ede, this netlist),
-unless a row names another run. That run ended `SIGNOFF FAIL` for one reason alone: it met `edges` at
-every corner while the row was still listed in `signoff/pending`, and the listing was then removed.
+The figures come from one clean-clone run of `.ci/run` on 8 cores (commit 9aff2cf, this netlist),
+which took 17.4 minutes and ended `SIGNOFF OPEN`, unless a row names another run. An earlier
+clean-clone run of the same netlist (commit 5bd2ede) gave the same figures in every row.
 
 | row | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -179,14 +179,14 @@ step ceilings of 5 ns and 20 ns, from the clean-clone run of commit 5bd2ede (the
 four finished at 5 ns and all four at 20 ns. On the netlist before the edge-rate capacitors, `mod` at
 slow had stopped at a CLK rising edge at 20 ns (`doc/failures.rst`).
 
-In the clean-clone run of `.ci/run` (commit 5bd2ede, 8 cores, empty HOME, beside a copy of the
-shared documents) the spec check of `signoff run signoff/ardiq.toml` took 923 s and the whole of
-`.ci/run` 931 s, 15.5 minutes, within the 30 minutes planned, while a few single-thread `edges` runs
-shared the machine. Its simulations and measurements each run on one thread. The 13 transients that
-report `rusage` (the conversions, the four `rails` benches and `edges`) took 88.7 minutes together,
-and the other benches took about 21 minutes in the earlier run of commit 4280440, so the run used
-under 2 of the 3 CPU hours. The trim bench's 18 conversions of 177 cycles took 70 minutes on 8 cores
-beside `make ceilings` and the crossings, which is why it runs outside CI (`make residual`).
+In the clean-clone run of `.ci/run` (commit 9aff2cf, 8 cores, empty HOME, beside a copy of the
+shared documents) the spec check of `signoff run signoff/ardiq.toml` took 1033 s and the whole of
+`.ci/run` 1041 s, 17.4 minutes, within the 30 minutes planned, and it ended `SIGNOFF OPEN`. Its
+simulations and measurements each run on one thread. The 13 transients that report `rusage` (the
+conversions, the four `rails` benches and `edges`) took 99.7 minutes together, and the other benches
+took about 21 minutes in the earlier run of commit 4280440, so the run used about 2 of the 3 CPU
+hours. The trim bench's 18 conversions of 177 cycles took 70 minutes on 8 cores beside `make
+ceilings` and the crossings, which is why it runs outside CI (`make residual`).
 
 ## Getting started
 
