@@ -184,8 +184,8 @@ Supply ramp stopped at slow with every accepted point inside the rails
 
    Fourteen internal logic nodes of clkgen, the register clocks (DRV, MCLK and their complements),
    the master of the DAC register (dec_n, m, m_n, m_b) and the comparator's buffers and decision
-   latch (set, clr, dec_n, DEC) now carry a 20 fF MIM capacitor each, 26 in all, which keeps every
-   edge of the three blocks below 6 V/ns. The DAC slave's own nodes are left bare, since BS must
+   latch (set, clr, dec_n, DEC) now carry a 20 fF MIM capacitor each, 26 in all, which kept every
+   edge of the three blocks below 6 V/ns in a saved run at typ. The DAC slave's own nodes are left bare, since BS must
    follow DRV within 8 ns of P1 (with them, ``phases`` found BS wrong in 5 cycles at typ and 10 at
    fast). Without the register clocks the same capacitors still stopped at ``ss_passive_bcs`` in 3
    of 3 runs. With them, ``edges`` finished every run: the three corners at ceilings of 8, 9, 11 and

@@ -217,9 +217,10 @@ XW27 xn VSS cparasitic c=5f
 XW28 xp VSS cparasitic c=5f
 
 * edge-rate capacitors
-* 20 fF on each internal logic node and on the register clocks keeps every edge of clkgen, dac and
-* comp below 6 V/ns, against 12 V/ns without. At the faster edges one Newton iterate of a clock-edge
-* step moved a node by volts, and the kit's PSP 103, which has no voltage limiting, could run away.
+* 20 fF on each internal gate output and on the register clocks kept every edge of clkgen, dac and
+* comp below 6 V/ns at typ, against 12 V/ns without. At the faster edges one Newton iterate of a
+* clock-edge step moved a node by volts, and the kit's PSP 103, which has no voltage limiting, could
+* run away.
 XE1 clk_n VSS cap_cmim w=3.7u l=3.7u
 XE2 ckd_n VSS cap_cmim w=3.7u l=3.7u
 XE3 ckd VSS cap_cmim w=3.7u l=3.7u

@@ -68,8 +68,9 @@ DAC capacitor on GN at 13.1 us, 199.0 mV below VSS, within 1 mV of the row. It r
 the edge-rate capacitors below, so this row has the least margin of all.
 
 The `edges` run had stopped at typ, and copies of it at other step ceilings and at the crossings
-stopped in about one run in three. The internal logic nodes of clkgen, the DAC register's master and
-the comparator's latch now carry 20 fF each, which keeps every logic edge below 6 V/ns, and `edges`
+stopped in about one run in three. The internal gate outputs of clkgen, its register clocks, the DAC register's master
+and the comparator's latch now carry 20 fF each, which kept every logic edge below 6 V/ns in a saved
+`edges` run at typ (12 V/ns before), and `edges`
 has since finished in each of 23 runs: the three corners in CI and at ceilings of 8, 9, 11 and 12 ns,
 and the four crossings (`doc/failures.rst`).
 
@@ -254,8 +255,8 @@ shorted on it. Every level holds through the gaps, which last 2.0 to 6.1 ns. The
 are small, so the bridge's charge arrives over 11 to 23 ns, which the first OTA can follow. The DAC's
 register captures the comparator's decision while MCLK is high and closes when CLK rises, a few gates
 before P1 rises and the comparator resolves the next decision. A buffer keeps its input switch off the
-comparator's latch. The internal logic nodes of the clock generator, the register and the
-comparator carry 20 fF each, so that no logic edge is faster than 6 V/ns.
+comparator's latch. The internal gate outputs of the clock generator, the register and the
+comparator carry 20 fF each, which held every logic edge below 6 V/ns at typ.
 
 The summing nodes have no DC path during conversion. Their common mode is set while RST_N is low, when
 both resonators hold their summing nodes at VSS and their outputs at VCM, and it then follows the output
