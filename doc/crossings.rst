@@ -217,9 +217,12 @@ DAC plates of res1 late at ``slow_hot``
    21 ns. D1 carries two 250 fF units on the same l = 0.5 um drivers as D2's one unit, and the pull-up
    from VREF is the weaker side when hot. The plates still settle long before the summing-side switch
    opens, about 190 ns after the phase edge. A copy with the D1 pull-ups at 0.8 um instead of 0.6 um
-   met ``phases`` here and kept ``rails`` at the three corners within 183 mV and ``rails_span`` at
-   198.4 mV, but its conversions have not been run, so it is not part of this netlist. The miss stays
-   listed under ``crossings`` in ``signoff/pending``.
+   met ``phases`` here (no errors, gap 6.02 ns, lead 3.75 ns). A whole ``signoff run`` of that copy
+   (8 cores, 1039 s) then met every row that CI meets, but the drive and summing-side plates at slow
+   reached 195.1 mV beyond a rail in ``mod`` (``plate_excursion``, limit 200 mV) against 163.6 mV on
+   this netlist, with ``rails_span`` at 198.4 mV. The faster D1 edge takes the margin of the
+   plate row, and the trim bench's plates were not run on it, so the 0.8 um pull-ups are not part
+   of this netlist. The miss stays listed under ``crossings`` in ``signoff/pending``.
 
 OTA noise rows when hot
    At 85 C the in-band estimate falls to 77.98 to 78.20 dB at three crossings, against 78.25 dB at

@@ -174,9 +174,11 @@ R16 to R18 come from that second reading.
      - The trim bench could not finish its two conversions inside CI.
      - serious
      - Every conversion runs 16 + 32 + 128 cycles. At reltol = 1e-4 the bench's 18 conversions still
-       take over an hour on 8 cores, so it runs outside CI, in ``make residual``.
-     - Not covered in CI. ``make residual`` at typ, slow and fast with 3 samples each, not yet run on
-       this netlist (``signoff/pending``).
+       take over an hour on 8 cores, so it runs outside CI, in ``make residual``. At reltol = 1e-3
+       they would still take about 6300 CPU s, past the 3 CPU hours beside CI's other benches, and
+       the estimate moves by about 1 % there (README, Simulation cost).
+     - Not covered in CI. ``make residual`` at typ, slow and fast with 3 samples each was run on this
+       netlist, and every conversion finished (README; ``signoff/pending``).
    * - R15
      - A missing or garbled seed silently gave every sample the same imbalance.
      - minor

@@ -138,7 +138,7 @@ Conversions stopped at a CLK edge once the step guides were removed
    so that no iterate leaves the rails there (entries below), and the conversions now run with a
    10 ns ceiling and no step-guide sources.
 
-Conversions at reltol = 1e-3 stopped at random (open)
+Conversions at reltol = 1e-3 stopped at random, and later moved the estimate
    With the rebuilt blocks, ``edges`` finished 176 cycles at reltol = 1e-3 at every corner (before the
    comparator's latch stack nodes got 3 fF, see below), and a
    81-cycle ``rails`` run at typ and the 20-cycle cost runs at every corner finished too, at 230 to
@@ -148,6 +148,10 @@ Conversions at reltol = 1e-3 stopped at random (open)
    accepted point stayed within the rails, and the diagnostic PSP build, whose numerics differ
    slightly, ran the same deck past the stop. The whole-macro runs keep reltol = 1e-4, where every
    conversion of CI finished.
+   With the 20 fF edge-rate capacitors, CI's eight whole-macro conversions all finished at 1e-3 on a
+   scratch copy, but their estimates moved from CI's by +2.2 to +3.4 fF at +250 fF and by -3.8 fF at
+   -350 fF, about 1 % of gain. The cause is the looser tolerance on the charge that each cycle moves,
+   not the circuit, so the fix is to keep reltol = 1e-4 in every conversion (README, Simulation cost).
 
 A 20 ns ceiling stopped ``mod`` at slow
    Run again by ``make ceilings`` with a 20 ns ceiling in place of 10 ns, ``mod`` at slow stopped at a
@@ -215,9 +219,9 @@ D1 plates late at ``slow_hot`` (open)
    At the ``slow_hot`` crossing (ss, 1.08 V, 85 C) the D1 plates rise to 90 % of VREF 39 to 40 ns
    after DRV, later than the 40 ns after the phase edge that ``phases`` allows, and 14 plate checks
    fail. D1 carries two 250 fF units on the same drivers as D2's one unit, and the PMOS pull-up is
-   the weaker side when hot. A copy with 0.8 um pull-ups met ``phases`` there and kept ``rails``
-   within 183 mV at the three corners and ``rails_span`` at 198.4 mV, but its conversions have not
-   been run, so it is not yet the netlist (``doc/crossings.rst``).
+   the weaker side when hot. A copy with 0.8 um pull-ups met ``phases`` there, and its whole
+   ``signoff run`` met every row that CI meets, but ``plate_excursion`` at slow rose from 163.6 mV
+   to 195.1 mV against 200 mV, so it is not the netlist (``doc/crossings.rst``).
 
 Excitation moved while the summing nodes floated
    The counter moved EXL in the gap between P1 and P2, when every window is open, so the bridge and

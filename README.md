@@ -140,9 +140,26 @@ it by a factor of about 2.6. At reltol = 1e-3 the blocks take about 300 points a
 about 500 to 750. Before the edge-rate capacitors, 7 of 13 conversions of the first full run at that
 tolerance stopped (a few ns after a CLK rising edge, or where the first OTA's boosters come out of
 saturation at the end of slewing), with every accepted point inside the rails. With them, the three
-20-cycle copies above finished, at 1.64 to 2.23 s a cycle, but no full conversion has been run at
-1e-3 on this netlist. The whole-macro runs therefore keep signoff's reltol = 1e-4, a
-10 ns ceiling and no breakpoints of their own, and only `edges` runs at 1e-3. Each supply ramp is
+20-cycle copies above finished, at 1.64 to 2.23 s a cycle.
+
+CI's eight whole-macro conversions were then run on a scratch copy of this netlist with
+`.option reltol=1e-3` in the deck (`signoff sim` of `mod`, `mod_span`, `rails` and `rails_span` at
+their corners, eight runs at once on 8 cores). All eight finished, and the rails figures stayed within
+0.4 mV of CI's, but the estimate moved by about 1 % of gain, two to four quantization steps:
+
+| conversion | estimate at 1e-4 (CI) | estimate at 1e-3 | CPU s a cycle at 1e-4 (CI) | at 1e-3 |
+|---|---|---|---|---|
+| `mod`, typ, +250 fF | 249.45 fF | 252.13 fF | 4.78 | 1.93 |
+| `mod`, slow, +250 fF | 249.33 fF | 251.55 fF | 5.39 | 2.16 |
+| `mod`, fast, +250 fF | 251.18 fF | 254.62 fF | 4.25 | 1.70 |
+| `mod_span`, typ, -350 fF | -353.27 fF | -357.07 fF | 4.76 | 1.89 |
+
+The function rows would still pass at 1e-3 (7.07 fF at most against 10 fF), but a figure that moves
+with the tolerance by more than the trim residual's quantization step measures the simulator, and
+the slow corner would still miss 1.8 s. The whole-macro runs therefore keep signoff's reltol = 1e-4,
+a 10 ns ceiling and no breakpoints of their own, and only `edges` runs at 1e-3. The trim bench's 18
+conversions would take about 6300 CPU s even at 1e-3, on top of about 6500 s for CI's other benches,
+past the 3 CPU hours of the whole signoff run, so it stays outside CI. Each supply ramp is
 written in 1 ns segments, which adds 50 points once (`doc/failures.rst`). The miss and its attempts
 stand in `signoff/pending` under `transient_cost`.
 
