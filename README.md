@@ -158,7 +158,7 @@ The function rows would still pass at 1e-3 (7.07 fF at most against 10 fF), but 
 with the tolerance by more than the trim residual's quantization step measures the simulator, and
 the slow corner would still miss 1.8 s. The whole-macro runs therefore keep signoff's reltol = 1e-4,
 a 10 ns ceiling and no breakpoints of their own, and only `edges` runs at 1e-3. The trim bench's 18
-conversions would take about 6300 CPU s even at 1e-3, on top of about 6500 s for CI's other benches,
+conversions would take about 6300 CPU s even at 1e-3, on top of about 7200 s for CI's other benches,
 past the 3 CPU hours of the whole signoff run, so it stays outside CI. Each supply ramp is
 written in 1 ns segments, which adds 50 points once (`doc/failures.rst`). The miss and its attempts
 stand in `signoff/pending` under `transient_cost`.
@@ -199,7 +199,9 @@ slow had stopped at a CLK rising edge at 20 ns (`doc/failures.rst`).
 
 In the clean-clone run of `.ci/run` (commit 9aff2cf, 8 cores, empty HOME, beside a copy of the
 shared documents) the spec check of `signoff run signoff/ardiq.toml` took 1033 s and the whole of
-`.ci/run` 1041 s, 17.4 minutes, within the 30 minutes planned, and it ended `SIGNOFF OPEN`. Its
+`.ci/run` 1041 s, 17.4 minutes, within the 30 minutes planned, and it ended `SIGNOFF OPEN`. The
+latest clean-clone run on this netlist (commit f398a76, which changed comments and documents only)
+took 1035 s, ended `SIGNOFF OPEN` and gave the same figures in every row. Its
 simulations and measurements each run on one thread. The 13 transients that report `rusage` (the
 conversions, the four `rails` benches and `edges`) took 99.7 minutes together, and the other benches
 took about 21 minutes in the earlier run of commit 4280440, so the run used about 2 of the 3 CPU
