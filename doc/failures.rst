@@ -150,8 +150,8 @@ Conversions at reltol = 1e-3 stopped at random, and later moved the estimate
    conversion of CI finished.
    With the 20 fF edge-rate capacitors, CI's eight whole-macro conversions all finished at 1e-3 on a
    scratch copy, but their estimates moved from CI's by +2.2 to +3.4 fF at +250 fF and by -3.8 fF at
-   -350 fF, about 1 % of gain. The cause is the looser tolerance on the charge that each cycle moves,
-   not the circuit, so the fix is to keep reltol = 1e-4 in every conversion (README, Simulation cost).
+   -350 fF, about 1 % of gain. The netlist is the same, so the shift comes from the looser tolerance,
+   and the fix is to keep reltol = 1e-4 in every conversion (README, Simulation cost).
 
 A 20 ns ceiling stopped ``mod`` at slow
    Run again by ``make ceilings`` with a 20 ns ceiling in place of 10 ns, ``mod`` at slow stopped at a

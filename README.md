@@ -147,7 +147,7 @@ CI's eight whole-macro conversions were then run on a scratch copy of this netli
 their corners, eight runs at once on 8 cores). All eight finished, and the rails figures stayed within
 0.4 mV of CI's, but the estimate moved by about 1 % of gain, two to four quantization steps:
 
-| conversion | estimate at 1e-4 (CI) | estimate at 1e-3 | CPU s a cycle at 1e-4 (CI) | at 1e-3 |
+| conversion | estimate at 1e-4 (CI, f398a76) | estimate at 1e-3 | CPU s a cycle at 1e-4 (CI, f398a76) | at 1e-3 |
 |---|---|---|---|---|
 | `mod`, typ, +250 fF | 249.45 fF | 252.13 fF | 4.78 | 1.93 |
 | `mod`, slow, +250 fF | 249.33 fF | 251.55 fF | 5.39 | 2.16 |
