@@ -220,9 +220,11 @@ DAC plates of res1 late at ``slow_hot``
    met ``phases`` here (no errors, gap 6.02 ns, lead 3.75 ns). A whole ``signoff run`` of that copy
    (8 cores, 1039 s) then met every row that CI meets, but the drive and summing-side plates at slow
    reached 195.1 mV beyond a rail in ``mod`` (``plate_excursion``, limit 200 mV) against 163.6 mV on
-   this netlist, with ``rails_span`` at 198.4 mV. The faster D1 edge takes the margin of the
-   plate row, and the trim bench's plates were not run on it, so the 0.8 um pull-ups are not part
-   of this netlist. The miss stays listed under ``crossings`` in ``signoff/pending``.
+   this netlist, with ``rails_span`` at 198.4 mV. A second copy with 0.7 um pull-ups also met
+   ``phases`` here, and at slow gave ``rails`` 181.8 mV but ``plate_excursion`` 194.4 mV
+   (``signoff sim`` of ``mod`` and ``rails`` at slow only). The faster D1 edge takes the margin of
+   the plate row, and the trim bench's plates were not run on either copy, so neither is part of
+   this netlist. The miss stays listed under ``crossings`` in ``signoff/pending``.
 
 OTA noise rows when hot
    At 85 C the in-band estimate falls to 77.98 to 78.20 dB at three crossings, against 78.25 dB at

@@ -221,7 +221,8 @@ D1 plates late at ``slow_hot`` (open)
    fail. D1 carries two 250 fF units on the same drivers as D2's one unit, and the PMOS pull-up is
    the weaker side when hot. A copy with 0.8 um pull-ups met ``phases`` there, and its whole
    ``signoff run`` met every row that CI meets, but ``plate_excursion`` at slow rose from 163.6 mV
-   to 195.1 mV against 200 mV, so it is not the netlist (``doc/crossings.rst``).
+   to 195.1 mV against 200 mV. With 0.7 um it was 194.4 mV, so neither is the netlist (open,
+   ``doc/crossings.rst``).
 
 Excitation moved while the summing nodes floated
    The counter moved EXL in the gap between P1 and P2, when every window is open, so the bridge and
