@@ -2,7 +2,10 @@
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 RUNS := $(CONFIGS:signoff/%.toml=run-%)
 
-.PHONY: $(RUNS) typ corners ceilings cost residual drift crossings test unit signoff trim sndr datasheet clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE := signoff/trim.toml signoff/res1.toml signoff/ota.toml
+
+.PHONY: $(RUNS) typ corners ceilings cost residual drift crossings test unit signoff gds core pictures trim sndr datasheet clean
 
 typ:
 	signoff sim signoff/ardiq.toml mod --corner typ
@@ -32,13 +35,23 @@ unit:
 
 # Every configuration runs at once, each printed whole when it ends. The macro's conversions take
 # most of the time, and in their last wave most cores are free for the drawn blocks.
-signoff:
+signoff: gds
 	$(MAKE) --no-print-directory -j $(words $(RUNS)) -O $(RUNS)
 
 $(RUNS): run-%:
 	signoff run signoff/$*.toml
 
-core trim sndr datasheet:
+# drawn core, written to build/core
+gds:
+	$(KLAYOUT) -r layout/core.py
+
+core: gds
+	for config in $(CORE); do signoff run $$config || exit 1; done
+
+pictures: gds
+	$(KLAYOUT) -r layout/picture.py
+
+trim sndr datasheet:
 	@echo "make $@: not built yet in this release"; exit 1
 
 clean:

@@ -94,23 +94,5 @@ XMON1 RN P2 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.5
 XMON2 RN P2_N OUTN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMY2 Y P2 CMC VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
-* wire loads
-* Inner nodes of the stacks 1 fF. VBP and VCP run to every PMOS source and cascode.
-XW1 F2 VSS cparasitic c=1f
-XW2 F3 VSS cparasitic c=1f
-XW3 TC VSS cparasitic c=1f
-XW4 SP VSS cparasitic c=1f
-XW5 SN VSS cparasitic c=1f
-XW6 G7 VSS cparasitic c=2f
-XW7 VBP VSS cparasitic c=10f
-XW8 VCP VSS cparasitic c=10f
-XW9 TAIL VSS cparasitic c=5f
-XW10 FP VSS cparasitic c=5f
-XW11 FN VSS cparasitic c=5f
-XW12 GP VSS cparasitic c=3f
-XW13 GN VSS cparasitic c=3f
-XW14 CMC VSS cparasitic c=5f
-XW15 RP VSS cparasitic c=2f
-XW16 RN VSS cparasitic c=2f
-XW17 Y VSS cparasitic c=2f
+* The wiring loads come from the drawn layout (layout/core.py), extracted by signoff.
 .ends ota

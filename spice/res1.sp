@@ -54,20 +54,9 @@ XM26 GN P2 SUMN VSS sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58
 XM27 GP P2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM28 GN P2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* bottom-plate parasitics, about 5 % of each storage capacitor, estimated
-* They also give each floating pair a defined common mode, which the simulator needs between uses.
-XP1 B1P VSS cparasitic c=350f
-XP2 B1N VSS cparasitic c=350f
-XP3 B2P VSS cparasitic c=350f
-XP4 B2N VSS cparasitic c=350f
-
-* estimated wire loads
-XW1 A1P VSS cparasitic c=10f
-XW2 A1N VSS cparasitic c=10f
-XW3 A2P VSS cparasitic c=10f
-XW4 A2N VSS cparasitic c=10f
-XW5 GP VSS cparasitic c=10f
-XW6 GN VSS cparasitic c=10f
+* The bottom-plate and wiring parasitics come from the drawn layout (layout/core.py), extracted by
+* signoff. They also give each floating pair a defined common mode, which the simulator needs
+* between uses.
 
 * reset of the summing nodes
 * Every window is on during reset, so these two also clear both pairs and short the outputs together.

@@ -15,8 +15,10 @@ XMS10 phn php VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u 
 
 * plate drivers, a NAND of Tk and the phase for each plate, from VREF
 * The two NANDs of a bit share their footer, since only one of them pulls down at a time. A
-* disabled bit holds both plates at VREF through XMEk, so its units inject no charge. The wells
-* are on VDD, which stays above VREF.
+* disabled bit holds both plates at VREF through XMEk, so its units inject no charge, and XMHk
+* holds its footer node there too. Left floating, that node took the phase edges through the
+* drawn wiring (0.90 fF from phn against 0.59 fF from php), rose 60 mV above VREF and leaked
+* back into the plates for over 160 ns. The wells are on VDD, which stays above VREF.
 * The drivers of bits 3 to 5 are long, so that their plates move over about the 15 ns of the
 * bridge's edge and the trim's charge cancels the baseline's as it arrives. With 1 ns plates, a
 * +200 fF baseline trimmed by code -33 took res1's GP 227 mV below VSS at typ, and 148 mV with
@@ -29,6 +31,7 @@ XMUN0 dn0 phn VREF VDD sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.0435p ad=0.0435p p
 XMDN0 dn0 phn m0 VSS sg13_lv_nmos w=0.15u l=0.35u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF0 m0 T0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME0 dp0 T0 dn0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMH0 m0 T0 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; minimum, it only holds a node of a few fF
 * bit 1
 XMUP1 dp1 php VREF VDD sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMDP1 dp1 php m1 VSS sg13_lv_nmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
@@ -36,6 +39,7 @@ XMUN1 dn1 phn VREF VDD sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps
 XMDN1 dn1 phn m1 VSS sg13_lv_nmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF1 m1 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME1 dp1 T1 dn1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMH1 m1 T1 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * bit 2
 XMUP2 dp2 php VREF VDD sg13_lv_pmos w=0.15u l=1.1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMDP2 dp2 php m2 VSS sg13_lv_nmos w=0.15u l=1.1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
@@ -43,6 +47,7 @@ XMUN2 dn2 phn VREF VDD sg13_lv_pmos w=0.15u l=1.1u ng=1 as=0.0435p ad=0.0435p ps
 XMDN2 dn2 phn m2 VSS sg13_lv_nmos w=0.15u l=1.1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF2 m2 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME2 dp2 T2 dn2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMH2 m2 T2 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * bit 3
 XMUP3 dp3 php VREF VDD sg13_lv_pmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMDP3 dp3 php m3 VSS sg13_lv_nmos w=0.15u l=2.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
@@ -50,6 +55,7 @@ XMUN3 dn3 phn VREF VDD sg13_lv_pmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps
 XMDN3 dn3 phn m3 VSS sg13_lv_nmos w=0.15u l=2.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF3 m3 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME3 dp3 T3 dn3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMH3 m3 T3 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * bit 4
 XMUP4 dp4 php VREF VDD sg13_lv_pmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMDP4 dp4 php m4 VSS sg13_lv_nmos w=0.15u l=1.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
@@ -57,6 +63,7 @@ XMUN4 dn4 phn VREF VDD sg13_lv_pmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p ps
 XMDN4 dn4 phn m4 VSS sg13_lv_nmos w=0.15u l=1.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF4 m4 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME4 dp4 T4 dn4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMH4 m4 T4 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * bit 5
 XMUP5 dp5 php VREF VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMDP5 dp5 php m5 VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
@@ -64,31 +71,9 @@ XMUN5 dn5 phn VREF VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.0435p ad=0.0435p ps
 XMDN5 dn5 phn m5 VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF5 m5 T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME5 dp5 T5 dn5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMH5 m5 T5 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
-* wire loads
-* A plate runs to every unit of its bit across the common-centroid array.
-XW1 exl_n VSS cparasitic c=2f
-XW2 t6_n VSS cparasitic c=2f
-XW3 php VSS cparasitic c=8f
-XW4 phn VSS cparasitic c=8f
-XW5 m0 VSS cparasitic c=1f
-XW6 m1 VSS cparasitic c=1f
-XW7 m2 VSS cparasitic c=1f
-XW8 m3 VSS cparasitic c=1f
-XW9 m4 VSS cparasitic c=1f
-XW10 m5 VSS cparasitic c=1f
-XW11 dp0 VSS cparasitic c=3f
-XW12 dn0 VSS cparasitic c=3f
-XW13 dp1 VSS cparasitic c=4f
-XW14 dn1 VSS cparasitic c=4f
-XW15 dp2 VSS cparasitic c=5f
-XW16 dn2 VSS cparasitic c=5f
-XW17 dp3 VSS cparasitic c=8f
-XW18 dn3 VSS cparasitic c=8f
-XW19 dp4 VSS cparasitic c=12f
-XW20 dn4 VSS cparasitic c=12f
-XW21 dp5 VSS cparasitic c=20f
-XW22 dn5 VSS cparasitic c=20f
+* The plate and wiring loads come from the drawn layout (layout/core.py), extracted by signoff.
 
 * 6.0 fF units (1.95u square), top plate on the summing node
 * 1 unit, bit 0, side P
