@@ -3,29 +3,30 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 RUNS := $(CONFIGS:signoff/%.toml=run-%)
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-CORE := signoff/trim.toml signoff/res1.toml signoff/ota.toml
+DRAWN := trim res1 ota
+CORE := $(DRAWN:%=signoff/%.toml)
 
-.PHONY: $(RUNS) typ corners ceilings cost residual drift crossings test unit signoff gds core pictures trim sndr datasheet clean
+.PHONY: $(RUNS) typ corners ceilings cost residual drift crossings test unit signoff gds merged core pictures trim sndr datasheet clean
 
-typ:
+typ: merged
 	signoff sim signoff/ardiq.toml mod --corner typ
 
-corners:
+corners: merged
 	for corner in typ slow fast; do signoff sim signoff/ardiq.toml mod --corner $$corner || exit 1; done
 
 ceilings:
 	tclsh sweeps/ceilings.tcl
 
-cost:
+cost: merged
 	signoff run sweeps/cost.toml
 
-residual:
+residual: merged
 	signoff run sweeps/residual.toml
 
-drift:
+drift: merged
 	signoff sim sweeps/drift.toml drift --corner typ
 
-crossings:
+crossings: merged
 	signoff run sweeps/crossings.toml
 
 test: unit signoff
@@ -35,17 +36,22 @@ unit:
 
 # Every configuration runs at once, each printed whole when it ends. The macro's conversions take
 # most of the time, and in their last wave most cores are free for the drawn blocks.
-signoff: gds
+signoff: merged
 	$(MAKE) --no-print-directory -j $(words $(RUNS)) -O $(RUNS)
 
 $(RUNS): run-%:
 	signoff run signoff/$*.toml
 
-# drawn core, written to build/core
+# Drawn core in build/core, and its extraction with the parallel fingers merged in build/merged. Magic
+# writes a device for each finger, which made a cycle of the whole macro 1.7 times dearer.
 gds:
 	$(KLAYOUT) -r layout/core.py
 
-core: gds
+merged: gds
+	signoff extract layout/extract.toml
+	for cell in $(DRAWN); do tclsh tcl/fingers.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+
+core: merged
 	for config in $(CORE); do signoff run $$config || exit 1; done
 
 pictures: gds
