@@ -109,6 +109,16 @@ class Row:
     def tap(self, net):
         self.parts.append(("tap", net))
 
+    def pair(self, kind, w, l, count, first, second):
+        """Two matched devices of count fingers each, one finger a unit, interdigitated as ABBA ABBA. With an
+        even count the pattern is a palindrome, so both share one centroid. A tap after every group of four
+        keeps each finger within LU.a's and LU.b's 20 um of a well tie."""
+        pattern = ("ABBA" * count)[:2 * count]
+        for index, letter in enumerate(pattern):
+            if index and index % 4 == 0:
+                self.tap(self.well or "VSS")
+            self.mos(kind, w, l, 1, *(first if letter == "A" else second))
+
     def resistor(self, w, l, left, right):
         self.parts.append(("res", w, l, left, right))
 
@@ -516,9 +526,7 @@ def ota():
 
     # sinks and NMOS bias
     sinks.tap("VSS")
-    sinks.mos("nmos", "30u", "2u", 10, "FP", "CMC", "VSS")
-    sinks.tap("VSS")
-    sinks.mos("nmos", "30u", "2u", 10, "FN", "CMC", "VSS")
+    sinks.pair("nmos", "3u", "2u", 10, ("FP", "CMC", "VSS"), ("FN", "CMC", "VSS"))
     sinks.tap("VSS")
     sinks.mos("nmos", "3u", "2u", 1, "IREF", "IREF", "VSS")
     sinks.mos("nmos", "3u", "2u", 1, "F2", "IREF", "VSS")
@@ -537,11 +545,11 @@ def ota():
     # error at fast.
     cascodes.mos("nmos", "0.15u", "0.13u", 1, "CMC", "P2", "Y")
     cascodes.tap("VSS")
-    cascodes.mos("nmos", "20u", "1u", 10, "OUTP", "GP", "FP")
     cascodes.mos("nmos", "4u", "1u", 1, "GP", "FP", "VSS")
     cascodes.tap("VSS")
+    cascodes.pair("nmos", "2u", "1u", 10, ("OUTP", "GP", "FP"), ("OUTN", "GN", "FN"))
+    cascodes.tap("VSS")
     cascodes.mos("nmos", "4u", "1u", 1, "GN", "FN", "VSS")
-    cascodes.mos("nmos", "20u", "1u", 10, "OUTN", "GN", "FN")
     cascodes.tap("VSS")
     cascodes.resistor("0.5u", "34u", "VBP", "VCP")
     cascodes.tap("VSS")
@@ -552,8 +560,7 @@ def ota():
     tail.tap("VDD")
     tail.mos("pmos", "260u", "0.5u", 26, "TAIL", "VCP", "TC")
     tail.tap("VDD")
-    tail.mos("pmos", "160u", "0.25u", 16, "FP", "INP", "TAIL")
-    tail.mos("pmos", "160u", "0.25u", 16, "FN", "INN", "TAIL")
+    tail.pair("pmos", "10u", "0.25u", 16, ("FP", "INP", "TAIL"), ("FN", "INN", "TAIL"))
     tail.tap("VDD")
     tail.mos("pmos", "20u", "1u", 2, "G7", "VBP", "VDD")
     tail.mos("pmos", "20u", "0.5u", 2, "VBP", "VCP", "F3")
@@ -567,11 +574,9 @@ def ota():
     loads.mos("pmos", "1u", "0.13u", 1, "RP", "P2_N", "OUTP")
     loads.mos("pmos", "1u", "0.13u", 1, "RN", "P2_N", "OUTN")
     loads.tap("VDD")
-    loads.mos("pmos", "70u", "1u", 7, "SP", "VBP", "VDD")
-    loads.mos("pmos", "70u", "0.5u", 7, "OUTP", "VCP", "SP")
+    loads.pair("pmos", "10u", "1u", 7, ("SP", "VBP", "VDD"), ("SN", "VBP", "VDD"))
     loads.tap("VDD")
-    loads.mos("pmos", "70u", "0.5u", 7, "OUTN", "VCP", "SN")
-    loads.mos("pmos", "70u", "1u", 7, "SN", "VBP", "VDD")
+    loads.pair("pmos", "10u", "0.5u", 7, ("OUTP", "VCP", "SP"), ("OUTN", "VCP", "SN"))
     loads.tap("VDD")
     loads.mos("pmos", "20u", "1u", 2, "GP", "VBP", "VDD")
     loads.mos("pmos", "20u", "1u", 2, "GN", "VBP", "VDD")
