@@ -210,9 +210,20 @@ def stack_rows(block, rows, y, outside):
 def trim():
     block = Block("trim")
     ports = ["T6", "T5", "T4", "T3", "T2", "T1", "T0", "EXL", "SUMP", "SUMN", "VDD", "VSS", "VREF"]
-    # The footer lines lie lowest, where the phase lines cross them alike on both sides.
-    lower = Row(order=["VSS", "m0", "m1", "m2", "m3", "m4", "m5", None])
-    upper = Row("VDD")
+    # The footer lines lie lowest, where the phase lines cross them alike on both sides. Each bit's pin line
+    # runs between its two plate lines, and two empty tracks, or its footer and one, set it apart from the
+    # next bit. The plate trunks lie nearest the devices in the same way. In order of first use the plate
+    # lines lay side by side and carried 100 to 190 fF of wiring on bits 3 to 5 (dp3 took 29 fF from dp2 and
+    # 16 fF from dn2). With the two plate lines of a bit 1 um apart and nothing between them, a falling dp0
+    # pulled the rising dn0 50 mV the wrong way through 10.5 fF.
+    bits = (5, 4, 3, 2, 1, 0)
+    lower = Row(order=["VSS", "m0", "m1", "m2", "m3", "m4", "m5", None, "exl_n", "EXL", "t6_n", "T6", "php", None,
+                       "phn", None] + sum(([f"dp{k}", f"T{k}", f"dn{k}", None, None] for k in bits), []))
+    upper = Row("VDD", ["VDD", "exl_n", "EXL", "t6_n", "T6", "php", None, "phn", None, "VREF", None]
+                + sum(([f"dp{k}", f"T{k}", f"dn{k}", f"m{k}", None] for k in bits), []))
+    block.reserve(sum(([f"dp{k}", f"T{k}", f"dn{k}", None] for k in bits), [])
+                  + ["VSS", "VDD", "VREF", "m0", "m1", "m2", "m3", "m4", "m5", "T6", "exl_n", "EXL", "t6_n", "php",
+                     None, "phn"])
 
     # sign select, php = T6 ? EXL : not EXL, phn = not php
     lower.tap("VSS")
@@ -231,8 +242,8 @@ def trim():
     upper.tap("VDD")
 
     # plate drivers, a NAND of Tk and the phase for each plate, lengths as in the schematic
-    pull_up = ["0.35u", "0.6u", "1.1u", "0.8u", "0.4u", "0.2u"]
-    pull_down = ["0.35u", "0.6u", "1.1u", "2.8u", "1.4u", "0.8u"]
+    pull_up = ["0.2u", "0.2u", "0.3u", "0.3u", "0.18u", "0.13u"]
+    pull_down = ["0.5u", "0.8u", "1.2u", "1.7u", "1.05u", "0.6u"]
     for k in range(6):
         upper.mos("pmos", "0.15u", pull_up[k], 1, f"dp{k}", "php", "VREF")
         upper.mos("pmos", "0.15u", "0.13u", 1, f"dp{k}", f"T{k}", f"dn{k}")
@@ -270,6 +281,16 @@ def unit_pattern():
 
 
 PITCH = 3.6
+# Place of each bit's plate line under its row, from the bottom. Even places are on Metal2 and odd ones on
+# Metal3. On their own metal, bits 5 and 4 have only the short bit-0 line beside them.
+LINES = {"5": 0, "3": 1, "0": 2, "1": 3, "4": 4, "2": 5}
+
+
+def lower_line(block, x, y):
+    """Takes a Metal3 drop on down to a Metal2 line. Its Metal3 pad is flat, to keep clear of the Metal3 lines
+    0.5 um above and below."""
+    block.via(2, x, y)
+    block.rect("Metal3", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
 
 
 def unit_array(block, bottom):
@@ -295,7 +316,10 @@ def unit_array(block, bottom):
 
             block.pcell("cmim", {"w": "1.95u", "l": "1.95u"}, x, y)
             if bit:
-                block.stack(3, 5, x - 0.3, y - 0.35 + 0.5 * int(bit))
+                line = y - 0.35 + 0.5 * LINES[bit]
+                block.stack(3, 5, x - 0.3, line)
+                if LINES[bit] % 2 == 0:
+                    lower_line(block, x - 0.3, line)
 
             # Each ring dummy is shorted by a TopVia1 from its strip to its own bottom plate.
             elif row in (-1, 8):
@@ -310,14 +334,20 @@ def unit_array(block, bottom):
         block.via(4, x, ring)
         block.wire("Metal4", [(x, ring), (x, y)])
 
-    # plate lines, one Metal3 line for each bit under each row, out to the trunks
+    # Plate lines, one for each bit under each row, out to the trunks, on Metal2 and Metal3 by turns so that
+    # lines on one metal lie 1 um apart. All on Metal3 at 0.5 um, neighbouring bits coupled 30 to 58 fF
+    # (dp3 to dp4 41 fF).
     for row, (side, bits) in enumerate(rows):
         x, y = at(0, row)
         for bit in sorted(set(bits) - {"d"}):
-            line = y - 0.35 + 0.5 * int(bit)
+            line = y - 0.35 + 0.5 * LINES[bit]
             ends = [at(column, row)[0] - 0.3 for column in range(16) if bits[column] == bit]
             trunk = block.trunk(f"d{side}{bit}", line)
-            block.wire("Metal3", [(trunk, line), (max(ends), line)])
+            metal = "Metal3"
+            if LINES[bit] % 2 == 0:
+                lower_line(block, trunk, line)
+                metal = "Metal2"
+            block.wire(metal, [(trunk, line), (max(ends), line)])
 
     # summing-side bands on TopMetal1, one tooth for each run of P or N rows
     x0, _ = at(0, 0)

@@ -22,53 +22,59 @@ XMS10 phn php VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u 
 * The drivers of bits 3 to 5 are long, so that their plates move over about the 15 ns of the
 * bridge's edge and the trim's charge cancels the baseline's as it arrives. With 1 ns plates, a
 * +200 fF baseline trimmed by code -33 took res1's GP 227 mV below VSS at typ, and 148 mV with
-* these. The small plates cannot be slowed as much, because a long gate couples its own
-* edge onto a plate of a few fF, so bits 0 to 2 are only as long as keeps that kick below 50 mV.
+* 15 ns plates. The lengths are set on the extracted plates, whose wiring is as large as the
+* units of bits 3 and 4 (83 fF against 48 fF on dp3), and the times below are 10 to 90 % at typ.
+* Bits 0 to 2 move faster, because a long gate couples its own edge onto a small plate. A
+* disabled bit is held at VREF through XMEk and the pull-up of its other plate, so the small bits
+* keep short pull-ups to hold their plates against the neighbours' edges. Their pull-downs are
+* longer, so that a small plate falls no faster than it rises. With pull-downs as short as the
+* pull-ups, the falling small plates kicked a disabled dp1 by 60 mV and dp3 by 58 mV at typ, and
+* with these no plate is kicked by more than 40 mV at any corner.
 * bit 0
-XMUP0 dp0 php VREF VDD sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMDP0 dp0 php m0 VSS sg13_lv_nmos w=0.15u l=0.35u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMUN0 dn0 phn VREF VDD sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMDN0 dn0 phn m0 VSS sg13_lv_nmos w=0.15u l=0.35u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMUP0 dp0 php VREF VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; short, it holds a disabled bit 0, 4 ns on 45 fF
+XMDP0 dp0 php m0 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; 2 ns
+XMUN0 dn0 phn VREF VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDN0 dn0 phn m0 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF0 m0 T0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME0 dp0 T0 dn0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMH0 m0 T0 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; minimum, it only holds a node of a few fF
 * bit 1
-XMUP1 dp1 php VREF VDD sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMDP1 dp1 php m1 VSS sg13_lv_nmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMUN1 dn1 phn VREF VDD sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMDN1 dn1 phn m1 VSS sg13_lv_nmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMUP1 dp1 php VREF VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; short, as bit 0, 5 ns on 62 fF
+XMDP1 dp1 php m1 VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; 4 ns
+XMUN1 dn1 phn VREF VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDN1 dn1 phn m1 VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF1 m1 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME1 dp1 T1 dn1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMH1 m1 T1 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * bit 2
-XMUP2 dp2 php VREF VDD sg13_lv_pmos w=0.15u l=1.1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMDP2 dp2 php m2 VSS sg13_lv_nmos w=0.15u l=1.1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMUN2 dn2 phn VREF VDD sg13_lv_pmos w=0.15u l=1.1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMDN2 dn2 phn m2 VSS sg13_lv_nmos w=0.15u l=1.1u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMUP2 dp2 php VREF VDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; 10 ns on 89 fF
+XMDP2 dp2 php m2 VSS sg13_lv_nmos w=0.15u l=1.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; 8 ns
+XMUN2 dn2 phn VREF VDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDN2 dn2 phn m2 VSS sg13_lv_nmos w=0.15u l=1.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF2 m2 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME2 dp2 T2 dn2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMH2 m2 T2 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * bit 3
-XMUP3 dp3 php VREF VDD sg13_lv_pmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMDP3 dp3 php m3 VSS sg13_lv_nmos w=0.15u l=2.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMUN3 dn3 phn VREF VDD sg13_lv_pmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMDN3 dn3 phn m3 VSS sg13_lv_nmos w=0.15u l=2.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMUP3 dp3 php VREF VDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; 16 ns on 131 fF
+XMDP3 dp3 php m3 VSS sg13_lv_nmos w=0.15u l=1.7u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; 15 ns
+XMUN3 dn3 phn VREF VDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDN3 dn3 phn m3 VSS sg13_lv_nmos w=0.15u l=1.7u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF3 m3 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME3 dp3 T3 dn3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMH3 m3 T3 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * bit 4
-XMUP4 dp4 php VREF VDD sg13_lv_pmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMDP4 dp4 php m4 VSS sg13_lv_nmos w=0.15u l=1.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMUN4 dn4 phn VREF VDD sg13_lv_pmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMDN4 dn4 phn m4 VSS sg13_lv_nmos w=0.15u l=1.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMUP4 dp4 php VREF VDD sg13_lv_pmos w=0.15u l=0.18u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; 14 ns on 200 fF
+XMDP4 dp4 php m4 VSS sg13_lv_nmos w=0.15u l=1.05u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; 15 ns
+XMUN4 dn4 phn VREF VDD sg13_lv_pmos w=0.15u l=0.18u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDN4 dn4 phn m4 VSS sg13_lv_nmos w=0.15u l=1.05u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF4 m4 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME4 dp4 T4 dn4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMH4 m4 T4 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * bit 5
-XMUP5 dp5 php VREF VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMDP5 dp5 php m5 VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMUN5 dn5 phn VREF VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMDN5 dn5 phn m5 VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMUP5 dp5 php VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; minimum length, 14 ns on 324 fF
+XMDP5 dp5 php m5 VSS sg13_lv_nmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; 16 ns
+XMUN5 dn5 phn VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMDN5 dn5 phn m5 VSS sg13_lv_nmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF5 m5 T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME5 dp5 T5 dn5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMH5 m5 T5 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
