@@ -599,21 +599,28 @@ res1 settling on the extracted core
    spread of DAC1 over storage fell from 0.57 % to 0.41 % at fast.
 
 Extracted trim plates did not settle
-   On the drawn array the plates carried far more wiring than the schematic's estimates of 3 to 20
-   fF. dp3 had 146 fF against its 48 fF of units and dp5 had 189 fF, most of it between neighbouring
-   plate lines. The trunks and row tracks followed the order of first use, so each plate line ran
-   beside the next bit's, and the Metal3 plate lines under the unit rows lay 0.5 um apart (42 fF from
-   dp3 to dp4). With the schematic's drivers an enabled dp3 took over 70 ns to reach 94 % at typ, and
-   about 70 of the 127 codes of ``trim_array`` still drew more than 1 nA at 160 ns.
+   On the drawn array the plates carried far more wiring than the schematic's estimates of 3 to 20 fF.
+   dp3 had 146 fF against its 48 fF of units and dp5 had 189 fF, most of it between neighbouring plate
+   lines. The trunks and row tracks followed the order of first use, so each plate line ran beside the
+   next bit's, and the Metal3 plate lines under the unit rows lay 0.5 um apart (42 fF from dp3 to
+   dp4). With the schematic's drivers an enabled dp3 took over 70 ns to reach 94 % at typ, and about
+   70 of the 127 codes of ``trim_array`` still drew more than 1 nA at 160 ns.
 
    Each bit's pin line now runs between its two plate lines, in both rows and among the trunks, with
-   empty tracks between the bits, and the plate lines under the units take Metal2 and Metal3 by
-   turns. dp0, dp3 and dp5 carry 39, 83 and 132 fF, about 40 % of it to quiet pins and supplies. The
-   drivers were then sized on the extracted plates, so that bits 3 to 5 move over 14 to 16 ns at typ.
-   Bits 0 to 2 keep short pull-ups, because a disabled plate is held through its partner's pull-up,
-   and get longer pull-downs, because their fast falls kicked disabled neighbours by up to 60 mV.
-   In copies of the ``trim_array`` deck that saved the plates, no plate is kicked by more than 40 mV
-   (a disabled plate off VREF, or an enabled one the wrong way) at any code and corner. ``trim_array`` on the extracted array settles at every code at
-   typ, slow and fast (``signoff sim signoff/ardiq.toml trim_array``). A first order with the two
-   plate lines of a bit 1 um apart and nothing between them coupled 10.5 fF from dp0 to dn0, and the
-   falling dp0 pulled the rising dn0 50 mV the wrong way.
+   empty tracks between the bits, and the plate lines under the units take Metal2 and Metal3 by turns.
+   dp0, dp3 and dp5 carry 40, 83 and 133 fF, about 40 % of it to quiet pins and supplies. The drivers
+   were then sized on the extracted plates, so that bits 3 to 5 move over 14 to 16 ns at typ. Bits 0
+   to 2 keep short pull-ups, because a disabled plate is held through its partner's pull-up, and get
+   longer pull-downs, because their fast falls kicked disabled neighbours by up to 60 mV. In copies of
+   the ``trim_array`` deck that saved the plates, no plate is kicked by more than 40 mV (a disabled
+   plate off VREF, or an enabled one the wrong way) at any code and corner. ``trim_array`` on the
+   extracted array settles at every code at typ, slow and fast
+   (``signoff sim signoff/ardiq.toml trim_array``). In ``rails_trim`` at typ, with trim and res1
+   extracted, the worst node is 147.2 mV beyond the rails, and no trim plate goes more than 61 mV
+   beyond them.
+
+   Two orders on the way did not hold. With the two plate lines of a bit 1 um apart and nothing
+   between them, 10.5 fF from dp0 to dn0 let the falling dp0 pull the rising dn0 50 mV the wrong way.
+   With the sign select's trunks moved out past the plate trunks, EXL coupled 12 fF into exl_n, which
+   then went 176 mV beyond the rails in ``rails_trim``. EXL now has empty tracks or quiet pins
+   beside it.

@@ -215,15 +215,16 @@ def trim():
     # next bit. The plate trunks lie nearest the devices in the same way. In order of first use the plate
     # lines lay side by side and carried 100 to 190 fF of wiring on bits 3 to 5 (dp3 took 29 fF from dp2 and
     # 16 fF from dn2). With the two plate lines of a bit 1 um apart and nothing between them, a falling dp0
-    # pulled the rising dn0 50 mV the wrong way through 10.5 fF.
+    # pulled the rising dn0 50 mV the wrong way through 10.5 fF. EXL has empty places or quiet pins beside it,
+    # because with 12 fF from EXL, exl_n went 176 mV beyond the rails in the rails_trim bench.
     bits = (5, 4, 3, 2, 1, 0)
-    lower = Row(order=["VSS", "m0", "m1", "m2", "m3", "m4", "m5", None, "exl_n", "EXL", "t6_n", "T6", "php", None,
-                       "phn", None] + sum(([f"dp{k}", f"T{k}", f"dn{k}", None, None] for k in bits), []))
-    upper = Row("VDD", ["VDD", "exl_n", "EXL", "t6_n", "T6", "php", None, "phn", None, "VREF", None]
+    select = ["exl_n", None, "EXL", "T6", "t6_n", None, "php", None, "phn", None]
+    lower = Row(order=["VSS", "m0", "m1", "m2", "m3", "m4", "m5", None] + select
+                + sum(([f"dp{k}", f"T{k}", f"dn{k}", None, None] for k in bits), []))
+    upper = Row("VDD", ["VDD"] + select + ["VREF", None]
                 + sum(([f"dp{k}", f"T{k}", f"dn{k}", f"m{k}", None] for k in bits), []))
     block.reserve(sum(([f"dp{k}", f"T{k}", f"dn{k}", None] for k in bits), [])
-                  + ["VSS", "VDD", "VREF", "m0", "m1", "m2", "m3", "m4", "m5", "T6", "exl_n", "EXL", "t6_n", "php",
-                     None, "phn"])
+                  + ["VSS", "VDD", "VREF", "m0", "m1", "m2", "m3", "m4", "m5"] + select[:-1])
 
     # sign select, php = T6 ? EXL : not EXL, phn = not php
     lower.tap("VSS")

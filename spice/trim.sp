@@ -31,7 +31,7 @@ XMS10 phn php VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u 
 * pull-ups, the falling small plates kicked a disabled dp1 by 60 mV and dp3 by 58 mV at typ, and
 * with these no plate is kicked by more than 40 mV at any corner.
 * bit 0
-XMUP0 dp0 php VREF VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; short, it holds a disabled bit 0, 4 ns on 45 fF
+XMUP0 dp0 php VREF VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; short, it holds a disabled bit 0, 4 ns on 46 fF
 XMDP0 dp0 php m0 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; 2 ns
 XMUN0 dn0 phn VREF VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMDN0 dn0 phn m0 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
@@ -71,7 +71,7 @@ XMF4 m4 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u
 XME4 dp4 T4 dn4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMH4 m4 T4 VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * bit 5
-XMUP5 dp5 php VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; minimum length, 14 ns on 324 fF
+XMUP5 dp5 php VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; minimum length, 14 ns on 325 fF
 XMDP5 dp5 php m5 VSS sg13_lv_nmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; 16 ns
 XMUN5 dn5 phn VREF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMDN5 dn5 phn m5 VSS sg13_lv_nmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
