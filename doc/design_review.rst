@@ -227,12 +227,16 @@ gave the following cases.
      - blocking
      - Every row's corners and samples are counted with their resets, and faults aim at block
        benches.
-     - The README's cost and CI time. The planted fault reruns ``ota``.
+     - The README's cost and CI time. The planted circuit fault reruns ``bias``. The trim array's
+       layout fault and a schematic edit of the drawn OTA rerun LVS.
    * - R21
      - An extracted cell is evaluated finger by finger.
      - serious
-     - Drawn cells count their fingers in the device budget.
-     - Not covered yet. The drawn core is not part of this release and stands in ``signoff/pending``.
+     - Drawn cells count their fingers in the device budget. The macro simulates the extracted core
+       with the parallel fingers of each device merged (``make merged``), which keeps the
+       schematic's device count.
+     - ``make cost`` on the 20-cycle run at typ: 7.92 CPU s a cycle and 717 MOS on Magic's netlist,
+       4.66 s and 425 MOS merged, 4.49 s on the schematic (README). ``tests/fingers.test``.
    * - R22
      - Ideal bench sources add breakpoints of their own.
      - serious

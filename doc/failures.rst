@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while building Ardiq, with its cause and the fix, or with "(open)" in its
-title where no fix has worked yet. The entries under "Drawn core" were met on an earlier drawn core,
-which is not part of this release, in DRC, LVS or in simulations of its extracted netlists. All others
+title where no fix has worked yet. The entries under "Drawn core" were met in DRC, LVS or in
+simulations of extracted netlists, the first of them on an earlier drawing of the core. All others
 were met on the schematic in ngspice.
 
 Modulator and benches
@@ -473,8 +473,9 @@ Empty table read as a missing code
 Drawn core
 ----------
 
-These were met while drawing an earlier trim, res1 and ota by script and simulating their
-extracted netlists.
+The entries down to "res1 settling on the extracted core" were met while drawing an earlier trim,
+res1 and ota by script and simulating their extracted netlists. The later ones were met on the
+drawn core of this release.
 
 Trim step grew after extraction
    With the first unit pattern the largest step at slow was 7.64 fF against 6.77 fF on the
@@ -624,3 +625,44 @@ Extracted trim plates did not settle
    With the sign select's trunks moved out past the plate trunks, EXL coupled 12 fF into exl_n, which
    then went 176 mV beyond the rails in ``rails_trim``. EXL now has empty tracks or quiet pins
    beside it.
+
+Footer node of a disabled trim bit floated
+   A disabled bit's footer node (m0 to m5) had no driver, and was held only through the pull-downs of
+   its two plates. On the first extraction of this array it took 0.90 fF from phn against 0.59 fF
+   from php, so each EXL edge left it about 60 mV above VREF. It leaked back into its plates in
+   subthreshold, and they still drew over 1 nA 160 ns after the edge. A minimum PMOS (XMH0 to XMH5)
+   now holds the footer at VREF while its bit is off. Its tracks also lie lowest in the NMOS row,
+   where the phase stubs cross them alike.
+
+Magic's netlist made every conversion dearer
+   Magic writes one device for each finger, so the drawn OTA came out with 179 MOS against the
+   schematic's 33 and the whole macro with 717 against 425. The 20-cycle run of ``make cost`` at typ
+   took 7.92 CPU s a cycle on that netlist, against 4.49 s on the schematic. ``make merged`` now
+   merges the fingers of each device (``tcl/fingers.tcl``), and signoff simulates that netlist, at
+   4.66 s a cycle. The earlier workaround of keeping the OTA schematic in the macro is gone.
+
+Latch-up distance in the interdigitated pairs
+   With each pair drawn one finger a unit, the OTA's sink, cascode and load rows grew long enough that
+   fingers lay more than 20 um from a well tie (LU.a, 20 places, and LU.b, 13). ``Row.pair`` now
+   puts a tap after every group of four units, which keeps the ABBA pattern symmetric.
+
+Trim pin lines beside the plate lines
+   The first cut of the reordered trim array ran each bit's pin line (T0 to T5) between its two plate
+   lines, as a quiet neighbour. A pin is quiet during a conversion but not while the search steps the
+   code. When T1 fell, the footer let go of the low dp1 before XME1 closed, and the pin's coupling
+   threw dp1 254 mV below VSS in ``rails_step`` at typ, against 148.5 mV on the schematic. dp0 and
+   dn0 went 114 mV above VDD when T0 rose. The footer line now runs between the two plate lines, and
+   the pin lines lie beyond all the plates, in both rows and among the trunks. Each plate takes under
+   2 fF from the pins (5.3 fF on dn0).
+
+CMFB offset of the extracted OTA at ``ss_passive_bcs`` (open)
+   At the locked corners the extracted OTA gives a ``cmfb`` error of 0.62, 0.66 and 0.26 % (typ,
+   slow, fast), but at the ``ss_passive_bcs`` crossing it gives 1.95 % against 1 %, where the
+   schematic gives 0.78 %. The error is a static offset of the output common mode (-1.6 mV before the
+   kick). Copies of that run with wiring capacitors removed from the extracted netlist gave 0.85 %
+   with none of them, 0.82 % without the eight couplings from the phases to CMC, Y, RP and RN, and
+   0.37 % without the 0.92 fF from P2 to Y alone, which comes from MY2's gate stub beside its Y
+   strip. A copy with MY2 turned, so that CMC lies beside the stub (0.67 fF from P2 to CMC, 0.32 fF to
+   Y), gave 0.40, 0.50 and 0.95 % at the corners and at most 0.83 % at the four crossings. That would
+   leave the fast corner 0.05 % from the limit, so MY2 keeps Y beside the stub, and the crossing miss
+   stays listed under ``crossings`` in ``signoff/pending``.

@@ -220,21 +220,22 @@ def stack_rows(block, rows, y, outside):
 def trim():
     block = Block("trim")
     ports = ["T6", "T5", "T4", "T3", "T2", "T1", "T0", "EXL", "SUMP", "SUMN", "VDD", "VSS", "VREF"]
-    # The footer lines lie lowest, where the phase lines cross them alike on both sides. Each bit's pin line
-    # runs between its two plate lines, and two empty tracks, or its footer and one, set it apart from the
-    # next bit. The plate trunks lie nearest the devices in the same way. In order of first use the plate
-    # lines lay side by side and carried 100 to 190 fF of wiring on bits 3 to 5 (dp3 took 29 fF from dp2 and
-    # 16 fF from dn2). With the two plate lines of a bit 1 um apart and nothing between them, a falling dp0
-    # pulled the rising dn0 50 mV the wrong way through 10.5 fF. EXL has empty places or quiet pins beside it,
-    # because with 12 fF from EXL, exl_n went 176 mV beyond the rails in the rails_trim bench.
+    # Each bit's footer line runs between its two plate lines, and two empty tracks set it apart from the
+    # next bit. The plate trunks lie nearest the devices in the same way, and the pin lines lie beyond
+    # them all. In order of first use the plate lines lay side by side and carried 100 to 190 fF of wiring
+    # on bits 3 to 5 (dp3 took 29 fF from dp2 and 16 fF from dn2). With nothing between the two plate lines
+    # of a bit, a falling dp0 pulled the rising dn0 50 mV the wrong way through 10.5 fF. With the pin line
+    # there instead, a code step took dp1 254 mV below VSS in the rails_step bench, because the footer lets
+    # go of the plate as its pin falls. EXL has empty places or driven lines beside it, because with 12 fF
+    # from EXL, exl_n went 176 mV beyond the rails in the rails_trim bench.
     bits = (5, 4, 3, 2, 1, 0)
     select = ["exl_n", None, "EXL", "T6", "t6_n", None, "php", None, "phn", None]
-    lower = Row(order=["VSS", "m0", "m1", "m2", "m3", "m4", "m5", None] + select
-                + sum(([f"dp{k}", f"T{k}", f"dn{k}", None, None] for k in bits), []))
-    upper = Row("VDD", ["VDD"] + select + ["VREF", None]
-                + sum(([f"dp{k}", f"T{k}", f"dn{k}", f"m{k}", None] for k in bits), []))
-    block.reserve(sum(([f"dp{k}", f"T{k}", f"dn{k}", None] for k in bits), [])
-                  + ["VSS", "VDD", "VREF", "m0", "m1", "m2", "m3", "m4", "m5"] + select[:-1])
+    plates = sum(([f"dp{k}", f"m{k}", f"dn{k}", None, None] for k in bits), [])
+    pins = [None] + [f"T{k}" for k in bits]
+    lower = Row(order=["VSS", None] + select + plates + pins)
+    upper = Row("VDD", ["VDD"] + select + ["VREF", None] + plates + pins)
+    block.reserve(sum(([f"dp{k}", f"m{k}", f"dn{k}", None] for k in bits), [])
+                  + ["VSS", "VDD", "VREF", None] + pins[1:] + [None] + select[:-1])
 
     # sign select, php = T6 ? EXL : not EXL, phn = not php
     lower.tap("VSS")
