@@ -58,8 +58,9 @@ from the sensor chip.
 Runs
 ----
 
-Every figure below comes from one run on the schematic (no layout is drawn yet), made from the
-project's root with
+Every figure below comes from one run on the drawn core, with trim, res1 and ota simulated from
+their extracted netlists (parallel fingers merged) and every other block from its schematic, made
+from the project's root with
 
 ::
 
@@ -67,10 +68,10 @@ project's root with
 
 with ``--samples 5`` added for ``trim_array``, whose step rows ask for five mismatch samples. The
 run folder keeps the deck, the log and ``spec/values.csv``. Signoff's fixed seeds were used. The
-eight benches ran at all four crossings, 32 runs in all, on the netlist of commit 5bd2ede, the one
-with the edge-rate capacitors in clkgen, dac and comp. ``ota``, ``cmfb``, ``bias`` and ``trim_array``
-were run on the netlist just before it, which differs only in those three blocks, and none of their
-decks includes them. The conversions (``mod``, ``mod_span`` and ``trim``) were not run at the
+eight benches ran at all four crossings, 32 runs in all. ``rails``, ``trim_array`` and ``settle`` ran
+on the netlist of commit 9be091b. ``ota``, ``cmfb``, ``bias``, ``phases`` and ``edges`` ran on the
+netlist just before it, which differs only in the trim array's wiring, and none of their decks
+includes the trim array. The conversions (``mod``, ``mod_span`` and ``trim``) were not run at the
 crossings, and neither was ``make crossings`` as a whole, since it repeats exactly these runs.
 
 Results
@@ -99,17 +100,17 @@ no figure never counts as a pass. The rows from ``rails`` down are rows of our o
      - ``ota``
    * - ``ota_phase_margin`` (deg)
      - >= 60
-     - 89.1
-     - 87.9
      - 88.7
-     - 88.4
+     - 87.1
+     - 88.2
+     - 88.0
      - ``ota``
    * - ``cmfb_stable`` (%)
      - <= 1
-     - 0.20
-     - 0.49
-     - 0.78
-     - 0.41
+     - 0.52
+     - 0.27
+     - **1.95, miss**
+     - 0.15
      - ``cmfb``
    * - ``bias_startup`` (us)
      - <= 20
@@ -120,38 +121,38 @@ no figure never counts as a pass. The rows from ``rails`` down are rows of our o
      - ``bias``
    * - ``trim_range_pos`` and ``_neg`` (fF)
      - >= 240
-     - 415.0
-     - 343.1
-     - 343.0
-     - 414.9
+     - 432.0
+     - 360.1
+     - 360.0
+     - 431.9
      - ``trim_array``
    * - ``trim_step``, worst of 5 samples (fF)
      - <= 8
-     - 6.83
-     - 5.68
-     - 5.65
-     - 6.87
+     - 6.98
+     - 5.82
+     - 5.82
+     - 6.98
      - ``trim_array``
    * - ``trim_monotonic``, worst of 5 samples (fF)
      - >= 0
-     - 6.32
-     - 5.26
-     - 5.22
-     - 6.36
+     - 5.83
+     - 4.77
+     - 4.75
+     - 5.84
      - ``trim_array``
    * - ``settling`` (ns)
      - <= 195
-     - 152.1
-     - 83.3
-     - 114.0
-     - 131.2
+     - 128.7
+     - 78.0
+     - 110.3
+     - 127.9
      - ``settle``
    * - ``rails`` (mV)
      - <= 200
-     - 160.7
-     - 141.5
-     - 175.0
-     - 171.8
+     - 161.9
+     - 140.8
+     - 163.6
+     - 178.4
      - ``rails``
    * - ``edges_finished``
      - 1
@@ -183,29 +184,32 @@ no figure never counts as a pass. The rows from ``rails`` down are rows of our o
      - ``phases``
    * - ``ota_white_noise`` (nV/rtHz)
      - <= 9.5
-     - **9.74, miss**
-     - 8.94
+     - **9.75, miss**
+     - 8.96
      - 6.80
-     - 9.47
+     - 9.48
      - ``ota``
    * - ``ota_crossover`` (MHz)
      - <= 12
-     - 8.04
-     - 10.95
-     - **13.72, miss**
-     - 8.15
+     - 7.97
+     - 10.80
+     - **13.62, miss**
+     - 8.06
      - ``ota``
    * - ``noise_estimate`` (dB)
      - >= 78.4
      - **77.98, miss**
-     - **78.20, miss**
+     - **78.22, miss**
      - 79.06
-     - **77.99, miss**
+     - **78.01, miss**
      - ``ota``
 
-The worst node of ``rails`` is a DAC capacitor of res1 at both hot crossings, the electrode node
-behind SUMP at ``ss_passive_bcs`` and a storage plate of res1 just after reset at ``ff_passive_wcs``.
-The trim figures follow the capacitor corner alone, as expected of a cap_cmim array driven from VREF.
+The worst node of ``rails`` is a storage plate of res1 at ``slow_hot`` (13.1 us) and just after
+reset at ``fast_hot_low``, the electrode node behind SUMP at ``ss_passive_bcs`` and a DAC capacitor of
+res2 just after reset at ``ff_passive_wcs``. The trim figures follow the capacitor corner alone, as
+expected of a cap_cmim array driven from VREF. On the schematic, before the core was drawn, the
+same runs gave the same verdicts except ``cmfb_stable`` at ``ss_passive_bcs`` (0.78 %), with
+``rails`` at 141.5 to 175.0 mV and ``settling`` at 83.3 to 152.1 ns.
 
 Misses
 ------
@@ -227,18 +231,25 @@ DAC plates of res1 late at ``slow_hot``
    this netlist. The miss stays listed under ``crossings`` in ``signoff/pending``.
 
 OTA noise rows when hot
-   At 85 C the in-band estimate falls to 77.98 to 78.20 dB at three crossings, against 78.25 dB at
+   At 85 C the in-band estimate falls to 77.98 to 78.22 dB at three crossings, against 78.25 dB at
    the fast corner, which already misses (``signoff/pending``). The kT/C term reaches -82.5 dBc and
    the released pair -83.8 dBc with wcs capacitors, because the switched capacitance grows while the
-   sensor's signal charge does not. The white noise reaches 9.74 nV/rtHz at ``slow_hot``, where the
+   sensor's signal charge does not. The white noise reaches 9.75 nV/rtHz at ``slow_hot``, where the
    pair's current is lowest (205 uA for the OTA).
 
 Loop crossover at ``ss_passive_bcs``
    The bcs resistor in the bias raises the OTA current to 277 uA while the capacitors shrink, so the
-   loop crossover reaches 13.7 MHz with 88.7 degrees of phase margin. The row bounds the noise
+   loop crossover reaches 13.6 MHz with 88.2 degrees of phase margin. The row bounds the noise
    bandwidth, and the noise estimate there is the best of the crossings (79.06 dB), so the miss costs
    nothing in noise, but the row is missed and stays listed.
 
 The ``ota`` logs at ``slow_hot``, ``fast_hot_low`` and ``ss_passive_bcs`` also hold the kit's
 resistor-model warning that V(i1,c) exceeds vmax, printed around the gmin stepping of an operating
 point. The operating points then converged, and these logs were not read further.
+
+CMFB offset of the extracted OTA at ``ss_passive_bcs``
+   The drawn OTA's output common mode sits 1.6 mV below VCM there, so the ``cmfb`` error reads
+   1.95 % against 1 % (0.78 % on the schematic). Most of it comes from 0.92 fF between P2 and the
+   CMFB node Y at MY2's gate stub. Turning MY2 round moved that coupling onto CMC and met the
+   crossing (0.83 % at most), but left the fast corner at 0.95 %, so it was not taken
+   (``doc/failures.rst``). The miss stays listed under ``crossings`` in ``signoff/pending``.

@@ -607,8 +607,10 @@ Extracted trim plates did not settle
    dp4). With the schematic's drivers an enabled dp3 took over 70 ns to reach 94 % at typ, and about
    70 of the 127 codes of ``trim_array`` still drew more than 1 nA at 160 ns.
 
-   Each bit's pin line now runs between its two plate lines, in both rows and among the trunks, with
-   empty tracks between the bits, and the plate lines under the units take Metal2 and Metal3 by turns.
+   Each bit's pin line was then run between its two plate lines (its footer line since, see "Trim pin
+   lines beside the plate lines"), in both rows and among the trunks, with empty tracks between the
+   bits, and the plate lines under the units take Metal2 and Metal3 by turns. The figures of this
+   paragraph were measured on that order.
    dp0, dp3 and dp5 carry 40, 83 and 133 fF, about 40 % of it to quiet pins and supplies. The drivers
    were then sized on the extracted plates, so that bits 3 to 5 move over 14 to 16 ns at typ. Bits 0
    to 2 keep short pull-ups, because a disabled plate is held through its partner's pull-up, and get
@@ -653,7 +655,9 @@ Trim pin lines beside the plate lines
    threw dp1 254 mV below VSS in ``rails_step`` at typ, against 148.5 mV on the schematic. dp0 and
    dn0 went 114 mV above VDD when T0 rose. The footer line now runs between the two plate lines, and
    the pin lines lie beyond all the plates, in both rows and among the trunks. Each plate takes under
-   2 fF from the pins (5.3 fF on dn0).
+   2 fF from the pins (5.3 fF on dn0), and ``rails_step`` at typ gives 148.1 mV (clean-clone run of
+   commit 9be091b). ``trim_array`` settles at every code and corner in that run, and the kicks of the
+   paragraph above were not measured again on this order.
 
 CMFB offset of the extracted OTA at ``ss_passive_bcs`` (open)
    At the locked corners the extracted OTA gives a ``cmfb`` error of 0.62, 0.66 and 0.26 % (typ,

@@ -105,11 +105,12 @@ holds a plate without a capacitor, tied to VSS. The edge columns hold bit 5 four
 3 twice each, because a unit beside the ring couples less to its band.
 
 The sign select and the plate drivers stand in two rows, the NMOS below and the PMOS in one n-well
-on VDD above. Each bit's pin line runs between its two plate lines, with empty tracks between the
-bits, in both rows and among the trunks, and EXL has empty tracks or quiet pins beside it. In order
-of first use the plate lines lay side by side, dp3 and dp5 carried 146 and 189 fF of wiring, and
-the plates moved far slower than the drivers were sized for. They now carry 83 and 133 fF, and the
-drivers are sized on the extracted plates (``doc/failures.rst``).
+on VDD above. Each bit's footer line runs between its two plate lines, with empty tracks between
+the bits, in both rows and among the trunks. The pin lines (T0 to T5) lie beyond all the plates,
+because a plate takes a pin's edge when the search steps the code, and EXL has empty tracks or
+driven lines beside it. In order of first use the plate lines lay side by side, dp3 and dp5 carried
+146 and 189 fF of wiring, and the plates moved far slower than the drivers were sized for. They now
+carry 83 and 134 fF, and the drivers are sized on the extracted plates (``doc/failures.rst``).
 
 First resonator network
 -----------------------
@@ -169,3 +170,48 @@ this order from the arrays down:
 
 An empty track lies between each pair of neighbours except RP, Y and RN. MY2, the switch from Y to
 CMC, has its Y strip beside its gate stub, so P2 couples into Y rather than CMC.
+
+Results
+-------
+
+Each figure comes from the extracted layout, from the clean-clone run of ``.ci/run`` of commit
+9be091b, in the block's own configuration. LVS counts the devices after dummies and parallel fingers
+are merged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - DRC
+     - LVS
+     - Wiring
+     - Row
+     - Worst over corners
+   * - trim
+     - 10501 um²
+     - clean
+     - match, 178 devices
+     - 1073 fF
+     - largest step, 5 samples a corner (at most 8 fF)
+     - 6.98 fF
+   * - res1
+     - 45979 um²
+     - clean
+     - match, 40 devices
+     - 885 fF
+     - spread of DAC1 over storage, 5 samples a corner (at most 1 %)
+     - 0.30 %
+   * - ota
+     - 33139 um²
+     - clean
+     - match, 40 devices
+     - 1405 fF
+     - phase margin (at least 60 deg)
+     - 87.3 deg
+
+The macro's own rows on the extracted core are in the README. The layout fault of
+``signoff/trim.toml`` is ``tests/faults/trim_unit_on_wrong_bit.patch``, which changes one character
+of the unit pattern and so moves four units from bit 5 to bit 4. LVS reports the size mismatch.
+``signoff/ota.toml`` swaps the OTA's input gates in the schematic, and LVS reports the nets that
+differ.

@@ -17,72 +17,90 @@ cancels the bridge's baseline imbalance on the carrier itself.
 ```
 
 Every analog block and the logic that acts during a conversion is a hand-written SPICE subcircuit on
-sg13_lv MOS and cap_cmim, and the whole modulator converts in ngspice at every corner from its CLK and
-RST_N pins, and every node stays within 0.2 V of the rails at every corner. The drawn core, the
+sg13_lv MOS and cap_cmim. The first resonator network (res1), its OTA and the trim array are drawn
+from the kit's PCells by `layout/core.py` (`doc/layout.rst`), pass DRC and LVS, and every bench of the
+macro simulates their extracted netlists. The whole modulator converts in ngspice at every corner
+from its CLK and RST_N pins, and every node stays within 0.2 V of the rails at every corner. The
 behavioural model and the trim search logic are not part of this release, and the open items are
 listed in `signoff/pending`.
 
 ## Results
 
 Corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C,
-passives bcs). Every figure below is from the schematic, that is the hand-written netlist with its
-estimated wire loads. Noise from .noise is an estimate, since ngspice has no periodic noise analysis.
+passives bcs). Every bench simulates the drawn blocks (trim, res1, ota) from their extracted layout,
+with the parallel fingers of each device merged, and every other block from its schematic. The
+netlist column says which blocks a bench holds. Noise from .noise is an estimate, since ngspice has
+no periodic noise analysis.
 
-The figures come from one clean-clone run of `.ci/run` on 8 cores (commit 9aff2cf, this netlist),
-which took 17.4 minutes and ended `SIGNOFF OPEN`, unless a row names another run. An earlier
-clean-clone run of the same netlist (commit 5bd2ede) gave the same figures in every row.
+The figures come from one clean-clone run of `.ci/run` on 8 cores (commit 9be091b, this netlist),
+which took 20.0 minutes and ended `SIGNOFF OPEN`, unless a row names another run.
 
-| row | limit | typ | slow | fast | bench |
-|---|---|---|---|---|---|
-| function: estimate error at x = +250 fF | <= 10 fF | 0.55 fF | 0.67 fF | 1.18 fF | `mod` |
-| function_typ: estimate error at x = -350 fF | <= 10 fF | 3.27 fF | | | `mod_span` |
-| supply current while converting, VDD and VREF | <= 700 uA at typ | 541.6 uA | 453.3 uA | 652.3 uA | `mod` |
-| OTA DC gain | >= 55 dB | 74.5 dB | 73.0 dB | 73.2 dB | `ota` |
-| OTA phase margin | >= 60 deg | 88.8 deg | 89.3 deg | 87.9 deg | `ota` |
-| OTA loaded GBW | (15 MHz planned) | 15.6 MHz | 14.0 MHz | 16.8 MHz | `ota` |
-| loop crossover f_c, .ac estimate | <= 12 MHz | 10.9 MHz | 10.1 MHz | 11.4 MHz | `ota` |
-| OTA white input noise, .noise estimate | <= 9.5 nV/rtHz | 7.68 nV/rtHz | 7.54 nV/rtHz | 8.49 nV/rtHz | `ota` |
-| in-band noise estimate at -6 dBFS | >= 78.4 dB | 78.67 dB | 78.82 dB | **78.25 dB, missed** | `ota` |
-| OTA supply current | (200 uA planned) | 244 uA | 204 uA | 295 uA | `ota` |
-| CMFB error 16 cycles after a 100 mV kick | <= 1 % | 0.17 % | 0.22 % | 0.55 % | `cmfb` |
-| bias start-up after a 10 us ramp | <= 20 us | 6.6 us | 7.5 us | 6.4 us | `bias` |
-| res1 settling to 0.05 %, from the P2 edge | <= 195 ns | | 167.2 ns | | `settle` |
-| trim range, positive and negative | >= 240 fF | 379.0 fF | 414.9 fF | 343.0 fF | `trim_array` |
-| largest trim step, worst of 5 samples | <= 8 fF | 6.24 fF | 6.83 fF | 5.68 fF | `trim_array` |
-| smallest trim step, worst of 5 samples | >= 0 fF | 5.77 fF | 6.32 fF | 5.26 fF | `trim_array` |
-| worst node beyond the rails, x = +250 fF, from t = 0 | <= 200 mV | 145.5 mV | 181.2 mV | 149.7 mV | `rails` |
-| the same at x = -350 fF | <= 200 mV | 199.0 mV | | | `rails_span` |
-| the same with a +200 fF baseline and code -33 | <= 200 mV | 145.5 mV | | | `rails_trim` |
-| the same with the code stepped every 8 cycles | <= 200 mV | 148.5 mV | | | `rails_step` |
-| worst plate beyond the rails while converting, x = +250 fF | <= 200 mV | 145.5 mV | 163.6 mV | 152.5 mV | `mod` |
-| clkgen, dac and comp finish 176 cycles at reltol = 1e-3 | 1 | 1 | 1 | 1 | `edges` |
-| phase order and function errors | 0 | 0 | 0 | 0 | `phases` |
-| shortest P1/P2 non-overlap gap | >= 1 ns | 3.22 ns | 6.06 ns | 2.02 ns | `phases` |
-| shortest lead from a summing-side switch to its drive plate | >= 0.5 ns | 2.01 ns | 3.74 ns | 1.23 ns | `phases` |
+| row | limit | typ | slow | fast | bench | netlist |
+|---|---|---|---|---|---|---|
+| function: estimate error at x = +250 fF | <= 10 fF | 0.68 fF | 1.26 fF | 0.73 fF | `mod` | macro, core extracted |
+| function_typ: estimate error at x = -350 fF | <= 10 fF | 1.14 fF | | | `mod_span` | macro, core extracted |
+| supply current while converting, VDD and VREF | <= 700 uA at typ | 542.1 uA | 453.9 uA | 653.1 uA | `mod` | macro, core extracted |
+| OTA DC gain | >= 55 dB | 74.5 dB | 73.0 dB | 73.1 dB | `ota` | OTA extracted |
+| OTA phase margin | >= 60 deg | 88.5 deg | 88.9 deg | 87.3 deg | `ota` | OTA extracted |
+| OTA loaded GBW | (15 MHz planned) | 15.5 MHz | 14.0 MHz | 16.6 MHz | `ota` | OTA extracted |
+| loop crossover f_c, .ac estimate | <= 12 MHz | 10.8 MHz | 10.0 MHz | 11.2 MHz | `ota` | OTA extracted |
+| OTA white input noise, .noise estimate | <= 9.5 nV/rtHz | 7.69 nV/rtHz | 7.54 nV/rtHz | 8.50 nV/rtHz | `ota` | OTA extracted |
+| in-band noise estimate at -6 dBFS | >= 78.4 dB | 78.68 dB | 78.82 dB | **78.25 dB, missed** | `ota` | OTA extracted |
+| OTA supply current | (200 uA planned) | 244 uA | 204 uA | 295 uA | `ota` | OTA extracted |
+| CMFB error 16 cycles after a 100 mV kick | <= 1 % | 0.61 % | 0.66 % | 0.26 % | `cmfb` | OTA extracted |
+| bias start-up after a 10 us ramp | <= 20 us | 6.6 us | 7.5 us | 6.4 us | `bias` | schematic |
+| res1 settling to 0.05 %, from the P2 edge | <= 195 ns | | 159.0 ns | | `settle` | macro, core extracted |
+| trim range, positive and negative | >= 240 fF | 396.0 fF | 431.9 fF | 360.1 fF | `trim_array` | trim extracted |
+| largest trim step, worst of 5 samples | <= 8 fF | 6.40 fF | 6.98 fF | 5.82 fF | `trim_array` | trim extracted |
+| smallest trim step, worst of 5 samples | >= 0 fF | 5.29 fF | 5.82 fF | 4.77 fF | `trim_array` | trim extracted |
+| worst node beyond the rails, x = +250 fF, from t = 0 | <= 200 mV | 164.5 mV | 182.1 mV | 153.1 mV | `rails` | macro, core extracted |
+| the same at x = -350 fF | <= 200 mV | 198.7 mV | | | `rails_span` | macro, core extracted |
+| the same with a +200 fF baseline and code -33 | <= 200 mV | 148.2 mV | | | `rails_trim` | macro, core extracted |
+| the same with the code stepped every 8 cycles | <= 200 mV | 148.1 mV | | | `rails_step` | macro, core extracted |
+| worst plate beyond the rails while converting, x = +250 fF | <= 200 mV | 168.8 mV | 186.9 mV | 164.3 mV | `mod` | macro, core extracted |
+| clkgen, dac and comp finish 176 cycles at reltol = 1e-3 | 1 | 1 | 1 | 1 | `edges` | schematic |
+| phase order and function errors | 0 | 0 | 0 | 0 | `phases` | schematic |
+| shortest P1/P2 non-overlap gap | >= 1 ns | 3.22 ns | 6.06 ns | 2.02 ns | `phases` | schematic |
+| shortest lead from a summing-side switch to its drive plate | >= 0.5 ns | 2.01 ns | 3.74 ns | 1.23 ns | `phases` | schematic |
 
-The worst node of `rails` is the inner node of a DAC capacitor of res2 just after reset at typ, the
-bench's electrode node behind SUMP at slow (15.1 us), and a storage plate of res1 just after reset at
-fast. The bias block's start-up node, which went 238 mV below VSS during the supply ramp at slow, is
-now coupled to VDD (`doc/failures.rst`). In `rails_span` the worst node is the inner node of res2's
-DAC capacitor on GN at 13.1 us, 199.0 mV below VSS, within 1 mV of the row. It read 193.2 mV before
-the edge-rate capacitors below, so this row has the least margin of all.
+On the schematic, before the core was drawn (clean-clone run of commit 9aff2cf), settling took
+167.2 ns, the CMFB error was 0.17, 0.22 and 0.55 %, `rails` gave 145.5, 181.2 and 149.7 mV and the
+plates 145.5, 163.6 and 152.5 mV. The drawn core leaves the slow plates 13 mV from their row, and
+`rails_span` 1.3 mV from its row, the least margin of all. Its worst node is the inner node of res2's
+DAC capacitor on GN at 13.1 us. The worst node of `rails` is the bench's electrode node behind SUMP
+at typ and slow and a storage plate of res1 just after reset at fast.
+
+The drawn blocks are judged on their own by `signoff/trim.toml`, `signoff/res1.toml` and
+`signoff/ota.toml`, in the same run:
+
+| block | area | DRC | LVS | extracted wiring | own row | worst over corners |
+|---|---|---|---|---|---|---|
+| trim | 10501 um² | clean | match, 178 devices | 1073 fF | largest trim step, 5 samples (<= 8 fF) | 6.98 fF |
+| res1 | 45979 um² | clean | match, 40 devices | 885 fF | spread of DAC1 over storage, 5 samples (<= 1 %) | 0.30 % |
+| ota | 33139 um² | clean | match, 40 devices | 1405 fF | phase margin (>= 60 deg) | 87.3 deg |
+
+LVS counts the devices of the layout, with dummies and parallel fingers merged. The trim and OTA
+configurations each catch a planted fault by LVS: a trim unit moved from bit 5's plate line to bit 4's, and the
+OTA's input gates swapped in the schematic after the OTA was drawn. `signoff/ardiq.toml` plants a
+start-up device of the bias whose gate is wired to VSS, and `bias` catches it at slow (29.3 us on
+the schematic).
 
 The `edges` run had stopped at typ, and copies of it at other step ceilings and at the crossings
 stopped in about one run in three. The internal gate outputs of clkgen, its register clocks, the DAC register's master
 and the comparator's latch now carry 20 fF each, which kept every logic edge below 6 V/ns in a saved
 `edges` run at typ (12 V/ns before), and `edges`
-has since finished in each of 23 runs: the three corners in CI and at ceilings of 8, 9, 11 and 12 ns,
-and the four crossings (`doc/failures.rst`).
+has since finished in every run: the three corners in CI, ceilings of 8, 9, 11 and 12 ns, and the
+four crossings (`doc/failures.rst`, `doc/crossings.rst`).
 
 The conversions (`mod`, `mod_span`) run 16 reset cycles, then a 128-cycle triangular window after 32
 settling cycles. The estimate is 2·C_DAC·D with C_DAC measured in the same run.
 
 | bench | x | corner | C_DAC | D | estimate | error (limit 10 fF) |
 |---|---|---|---|---|---|---|
-| `mod` | +250 fF | typ | 249.94 fF | +0.4990 | 249.45 fF | 0.55 fF |
-| `mod` | +250 fF | slow | 274.69 fF | +0.4538 | 249.33 fF | 0.67 fF |
-| `mod` | +250 fF | fast | 226.36 fF | +0.5548 | 251.18 fF | 1.18 fF |
-| `mod_span` | -350 fF | typ | 249.94 fF | -0.7067 | -353.27 fF | 3.27 fF |
+| `mod` | +250 fF | typ | 251.16 fF | +0.4990 | 250.68 fF | 0.68 fF |
+| `mod` | +250 fF | slow | 275.79 fF | +0.4510 | 248.74 fF | 1.26 fF |
+| `mod` | +250 fF | fast | 226.22 fF | +0.5510 | 249.27 fF | 0.73 fF |
+| `mod_span` | -350 fF | typ | 251.16 fF | -0.6990 | -351.14 fF | 1.14 fF |
 
 The raw D moves against C_DAC from slow to fast, as expected, while the estimate stays on the input.
 
@@ -114,14 +132,29 @@ step of zero.
 
 ## Simulation cost
 
-The transient netlist of the whole macro holds 419 MOS: clkgen 142, res2 52, trim 46, ota 2 x 33,
+The transient netlist of the whole macro holds 425 MOS: clkgen 142, trim 52, res2 52, ota 2 x 33,
 res1 32, dac 32, comp 26, exc 12 and bias 11, against the 320 budgeted. A cycle costs about
 points x iterations x devices x 5 us, since device evaluation is nearly all of the time.
 
 `make cost` (`sweeps/cost.toml`) runs 20 conversion cycles after reset at each corner and reads
-`rusage` at the end of reset and at the end of the run. On this netlist it ran three runs at once,
-beside a scratch copy of the same three runs with `.option reltol=1e-3` in the deck (six runs on
-8 cores). CI's `mod` rows come from the clean-clone run of commit 5bd2ede.
+`rusage` at the end of reset and at the end of the run. The drawn core was timed on it before its
+layout keys landed, on three netlists of the circuit of commit ef9acba (before the OTA's pairs were
+interdigitated and the trim drivers resized): the schematics, Magic's extraction of the drawn
+blocks, which writes one device for each finger, and that extraction with the fingers of each device
+merged, which the macro now simulates. The typ runs of the three went one or two at a time on
+8 cores, and the slow and fast runs of the merged netlist two at a time.
+
+| netlist of trim, res1 and ota | MOS | typ | slow | fast |
+|---|---|---|---|---|
+| schematic, CPU s a cycle | 425 | 4.49 | | |
+| Magic's extraction, CPU s a cycle | 717 | 7.92 | | |
+| extraction with merged fingers, CPU s a cycle | 425 | 4.66 | 5.45 | 4.08 |
+| extraction with merged fingers, accepted points a cycle | 425 | 736 | 866 | 653 |
+| CI's `mod` on the merged netlist, CPU s a cycle over 177 cycles (9be091b) | 425 | 5.21 | 6.07 | 4.64 |
+
+The merged netlist keeps all of Magic's wiring capacitance and costs about 4 % more than the
+schematic, where Magic's own would cost 1.8 times as much. The earlier figures below were measured
+on the schematic with its estimated wire loads (419 MOS, before the trim array's footer holds).
 
 | run | reltol | typ | slow | fast |
 |---|---|---|---|---|
@@ -131,8 +164,8 @@ beside a scratch copy of the same three runs with `.option reltol=1e-3` in the d
 | copy at reltol = 1e-3, CPU s a cycle | 1e-3 | 1.77 | 2.23 | 1.64 |
 | copy at reltol = 1e-3, accepted points a cycle | 1e-3 | 316 | 356 | 290 |
 | copy at reltol = 1e-3, Newton iterations a point | 1e-3 | 3.70 | 3.85 | 3.68 |
-| CI's `mod`, CPU s a cycle over 177 cycles | 1e-4 | 4.01 | 4.70 | 3.52 |
-| CI's `mod`, accepted points a cycle | 1e-4 | 517 | 591 | 457 |
+| CI's `mod`, CPU s a cycle over 177 cycles (5bd2ede) | 1e-4 | 4.01 | 4.70 | 3.52 |
+| CI's `mod`, accepted points a cycle (5bd2ede) | 1e-4 | 517 | 591 | 457 |
 
 The 20 cycles after reset cost more than a whole conversion's average (753 against 517 points a cycle
 at typ). The budget is 1.8 CPU s a cycle at the dearest corner, so at reltol = 1e-4 the cost misses
@@ -192,26 +225,27 @@ within about 10 % of 1.8 s. Its 31 outputs need at least 62 MOS of buffers, so 3
 fewer devices in the other blocks. The CPU figures of a batch depend on what else the
 machine runs, so only the ratios within one batch compare.
 
-Every conversion of CI finished at every corner. `make ceilings` reran the four conversions of CI at
-step ceilings of 5 ns and 20 ns, from the clean-clone run of commit 5bd2ede (the same netlist). All
-four finished at 5 ns and all four at 20 ns. On the netlist before the edge-rate capacitors, `mod` at
+Every conversion of CI finished at every corner, on the drawn core as on the schematic. `make
+ceilings` reran the four conversions of CI at step ceilings of 5 ns and 20 ns, from the clean-clone
+run of commit 5bd2ede, on the schematic before the core was drawn. All four finished at 5 ns and all
+four at 20 ns. They have not been rerun on the drawn core. On the netlist before the edge-rate capacitors, `mod` at
 slow had stopped at a CLK rising edge at 20 ns (`doc/failures.rst`).
 
-In the clean-clone run of `.ci/run` (commit 9aff2cf, 8 cores, empty HOME, beside a copy of the
-shared documents) the spec check of `signoff run signoff/ardiq.toml` took 1033 s and the whole of
-`.ci/run` 1041 s, 17.4 minutes, within the 30 minutes planned, and it ended `SIGNOFF OPEN`. The
-latest clean-clone run on this netlist (commit f398a76, which changed comments and documents only)
-took 1035 s, ended `SIGNOFF OPEN` and gave the same figures in every row. Its
-simulations and measurements each run on one thread. The 13 transients that report `rusage` (the
-conversions, the four `rails` benches and `edges`) took 99.7 minutes together, and the other benches
-took about 21 minutes in the earlier run of commit 4280440, so the run used about 2 of the 3 CPU
-hours. The trim bench's 18 conversions of 177 cycles took 70 minutes on 8 cores beside `make
-ceilings` and the crossings, which is why it runs outside CI (`make residual`).
+In the clean-clone run of `.ci/run` (commit 9be091b, 8 cores, empty HOME, beside a copy of the
+shared documents) the spec check of `signoff run signoff/ardiq.toml` took 1184 s and the whole of
+`.ci/run` 1198 s, 20.0 minutes, within the 30 minutes planned, and it ended `SIGNOFF OPEN`. Its
+simulations and measurements each run on one thread. The ten whole-macro transients (the
+conversions and the four `rails` benches) took 6142 s of ngspice analysis time together, by the
+logs of that run. The other benches took about 21 minutes in the earlier run of commit 4280440,
+so the run used about 2.1 of the 3 CPU hours. The trim bench's 18 conversions of 177 cycles took
+70 minutes on 8 cores beside `make ceilings` and the crossings, on the schematic before the core
+was drawn, which is why it runs outside CI (`make residual`).
 
 ## Getting started
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6 with tcllib, GNU
-make, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout 0.30 (for the kit's
+PCells), Tcl 8.6 with tcllib, GNU make, and `signoff`, the project's sign-off tool, which brings
+Magic and netgen for LVS and extraction. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed
 in `signoff/pending`.
 
@@ -225,8 +259,11 @@ cores, outside CI). `make ceilings`, after `make test` or `make residual`, rerun
 those runs at step ceilings of 5 ns and 20 ns. `make crossings` runs the block benches at four
 crossings of the ranges that the three corners do not reach (`sweeps/crossings.toml`, results in
 `doc/crossings.rst`). `make drift` runs the drift of the trimmed residual from 0 C to 85 C (three
-conversions, outside CI). `make core`, `make trim`, `make sndr` and `make datasheet` are not built yet
-and say so.
+conversions, outside CI). `make gds` draws the core into `build/core`, `make merged` extracts it and
+merges the parallel fingers into `build/merged`, `make core` runs signoff on the three drawn blocks
+alone, and `make pictures` redraws the PNG views in `doc/`. Every target that simulates the macro
+builds `build/merged` first. `make trim`, `make sndr` and `make datasheet` are not built yet and say
+so.
 
 ## Pins
 
@@ -261,8 +298,8 @@ capacitor corners) and is calibrated in production together with the sensor.
 The trim adds (1 - 2·TRIM[6])·TRIM[5:0]·6 fF to x. TRIM[6] = 0 adds and TRIM[6] = 1 subtracts, so a
 bridge whose baseline reads +150 fF is trimmed with TRIM[6] = 1 and a magnitude of 25. Each plate of
 the array is driven by a NAND of its bit and the excitation phase from VREF, so a disabled plate sits
-at VREF and injects no charge. The drivers of the three largest bits are long-channel, so their
-plates move over 12 to 16 ns, at about the pace of the bridge's own charge.
+at VREF and injects no charge. The drivers of the three largest bits are sized on their extracted
+plates to move them over 14 to 16 ns at typ, at about the pace of the bridge's own charge.
 
 Every drive plate moves only while its summing-side plate is held by a closed switch. The clock
 generator derives P1 and P2 from CLK and a delay line of inverters into MIM capacitors, with no loop,
@@ -287,4 +324,5 @@ open, and the counter holds state 0, so the first cycle after reset has CPH = 0.
 
 - `doc/design_review.rst`: the review cases and the test or run that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/layout.rst`: the drawn core and how it is built.
 - `doc/crossings.rst`: the block benches at the crossings.
