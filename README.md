@@ -108,27 +108,30 @@ The trim bench (`make residual`) measures the sample's own bit weights with a ch
 array, converts at code zero with a seeded baseline imbalance near +-200 fF, applies the code that best
 cancels that offset on those weights as pins and converts again. The specification's residual needs
 the code found by the search logic, which is not built, so the bench prints its residual as
-`nearest_residual_ff`. Its 18 conversions take over an hour on 8 cores at reltol = 1e-4, so it runs
-outside CI. It was run on this netlist with three samples at each corner (`make residual`, ending
-`SIGNOFF PASS residual`), and every one of its conversions finished.
+`nearest_residual_ff`. Its 18 conversions take about an hour on 8 cores at reltol = 1e-4, so it runs
+outside CI. It was run on this netlist, with the drawn core extracted, three samples at each corner
+(`make residual` on commit 9be091b, 54 minutes on 8 cores beside the crossings, ending `SIGNOFF PASS
+residual`), and every one of its conversions finished.
 
 | corner | imbalance | offset at code zero | code | nearest-code residual (limit 8 fF) | worst plate |
 |---|---|---|---|---|---|
-| typ, sample 1 | +191 fF | +192.39 fF | -32 | 0.00 fF | 156.1 mV |
-| typ, sample 2 | -182 fF | -183.21 fF | +30 | 0.96 fF | 161.5 mV |
-| typ, sample 3 | +200 fF | +201.06 fF | -33 | 0.96 fF | 148.4 mV |
-| slow, sample 1 | +191 fF | +191.36 fF | -29 | 1.06 fF | 174.9 mV |
-| slow, sample 2 | -182 fF | -181.80 fF | +28 | 1.06 fF | 163.8 mV |
-| slow, sample 3 | +200 fF | +199.30 fF | -30 | 3.17 fF | 172.8 mV |
-| fast, sample 1 | +191 fF | +191.24 fF | -35 | 0.87 fF | 161.4 mV |
-| fast, sample 2 | -182 fF | -182.92 fF | +34 | 1.74 fF | 160.0 mV |
-| fast, sample 3 | +200 fF | +200.84 fF | -37 | 1.74 fF | 155.2 mV |
+| typ, sample 1 | +191 fF | +192.72 fF | -31 | 4.36 fF | 152.9 mV |
+| typ, sample 2 | -182 fF | -183.54 fF | +29 | 0.97 fF | 151.4 mV |
+| typ, sample 3 | +200 fF | +202.34 fF | -32 | 0.97 fF | 153.5 mV |
+| slow, sample 1 | +191 fF | +192.68 fF | -28 | 1.06 fF | 189.0 mV |
+| slow, sample 2 | -182 fF | -183.16 fF | +27 | 3.19 fF | 173.9 mV |
+| slow, sample 3 | +200 fF | +201.13 fF | -29 | 1.06 fF | 184.9 mV |
+| fast, sample 1 | +191 fF | +192.11 fF | -34 | 3.48 fF | 161.7 mV |
+| fast, sample 2 | -182 fF | -183.37 fF | +32 | 0.00 fF | 164.2 mV |
+| fast, sample 3 | +200 fF | +200.76 fF | -35 | 0.00 fF | 161.1 mV |
 
-The charge run gives a unit of about 6.0 fF at typ, 6.6 fF at slow and 5.4 fF at fast, and binary bit
-weights within 0.6 % in these samples, so the nearest code on them leaves less than one unit. The
-estimate of a 128-cycle window is quantized. In these runs it moved in steps of 0.87 fF at fast,
-0.96 fF at typ and 1.06 fF at slow, in proportion to C_DAC, so a residual of 0.00 fF is within half a
-step of zero.
+The charge run gives a unit of about 6.3 fF at typ, 6.9 fF at slow and 5.75 fF at fast, about 0.3 fF
+more than on the schematic because the extracted plates couple to their bands, and bit weights within
+1.1 % of binary in these samples, so the nearest code on them leaves about half a unit at most. The
+estimate of a 128-cycle window is quantized. It moves in steps of about 0.87 fF at fast, 0.97 fF at
+typ and 1.06 fF at slow, in proportion to C_DAC, so a residual of 0.00 fF is within half a step of
+zero. On the schematic before the core was drawn (commit 7ddf800) the same bench left 0.00 to
+3.17 fF.
 
 ## Simulation cost
 
