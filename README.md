@@ -33,7 +33,9 @@ netlist column says which blocks a bench holds. Noise from .noise is an estimate
 no periodic noise analysis.
 
 The figures come from one clean-clone run of `.ci/run` on 8 cores (commit 9be091b, this netlist),
-which took 20.0 minutes and ended `SIGNOFF OPEN`, unless a row names another run.
+which took 20.0 minutes and ended `SIGNOFF OPEN`, unless a row names another run. A clean-clone
+run of commit 7efcf88, which changed documents and pending text only, took 17.9 minutes (1076 s),
+ended `SIGNOFF OPEN` and gave the same figures in every row.
 
 | row | limit | typ | slow | fast | bench | netlist |
 |---|---|---|---|---|---|---|
@@ -236,7 +238,8 @@ slow had stopped at a CLK rising edge at 20 ns (`doc/failures.rst`).
 
 In the clean-clone run of `.ci/run` (commit 9be091b, 8 cores, empty HOME, beside a copy of the
 shared documents) the spec check of `signoff run signoff/ardiq.toml` took 1184 s and the whole of
-`.ci/run` 1198 s, 20.0 minutes, within the 30 minutes planned, and it ended `SIGNOFF OPEN`. Its
+`.ci/run` 1198 s, 20.0 minutes, within the 30 minutes planned, and it ended `SIGNOFF OPEN`. The
+latest clean-clone run (commit 7efcf88, documents only since) took 1076 s. Its
 simulations and measurements each run on one thread. The ten whole-macro transients (the
 conversions and the four `rails` benches) took 6142 s of ngspice analysis time together, by the
 logs of that run. The other benches took about 21 minutes in the earlier run of commit 4280440,
