@@ -1,6 +1,11 @@
-ota: loop gain, open-loop gain, noise and the terms of the noise estimate in the resonator load, fed by the real bias
+ota: the loops that both OTAs close in the macro, open-loop gain, noise and the terms of the noise estimate
 .include spice/ota.sp
 .include spice/bias.sp
+.include spice/res1.sp
+.include spice/res2.sp
+.include spice/trim.sp
+.include spice/exc.sp
+.include spice/dac.sp
 
 * supply ramps up over 1 us, references from the bench
 vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -40,8 +45,7 @@ cln outn 0 3p
 rsp sump 0 10Meg
 rsn sumn 0 10Meg
 
-* differential loop broken at the OTA gates: DC through L, AC injected through C
-* The summing nodes miss the 0.23 pF input gate capacitance in the loop gain, about 2 % of their load.
+* OTA alone, differential loop broken at its gates for the open-loop gain and the noise
 lbp sump gp 1G
 lbn sumn gn 1G
 cbp gpi injp 1
@@ -50,6 +54,97 @@ cbn gn injn 1
 vin vin 0 dc 0 ac 1
 ep injp 0 vin 0 0.5
 en injn 0 vin 0 -0.5
+
+* macro loops: res1 around OTA1 and res2 around OTA2, as the top level wires them
+* The blocks that act in a cycle (clkgen, comp) are left out and their nets held at the levels of
+* the phase in question. The P2 state comes first, with W0, DA and MCLK high. The P1 state keeps W0
+* and samples y1 on SA. The trim code is zero, the decision is held low and x = 0.
+vrefs vrefs 0 dc {vref} pwl(0 0 1u {vref})
+rref vrefs vref 10
+cref vref 0 100p
+
+vlp1 lp1 0 dc 0
+vlp1n lp1n 0 dc {vdd}
+vlp2 lp2 0 dc {vdd}
+vlp2n lp2n 0 dc 0
+vlsa lsa 0 dc 0
+vlsan lsan 0 dc {vdd}
+vlda lda 0 dc {vdd}
+vldad ldad 0 dc {vdd}
+vldadn ldadn 0 dc 0
+vlmclk lmclk 0 dc {vdd}
+vlmclkn lmclkn 0 dc 0
+vldrv ldrv 0 dc 0
+vldrvn ldrvn 0 dc {vdd}
+
+* sensor bridge at balance
+rep1 excp ep 2k
+rep2 excn en 2k
+rep3 sp1 bp 2k
+rep4 sn1 bn 2k
+cep ep 0 0.3p
+cen en 0 0.3p
+cep1 bp 0 0.3p
+cen1 bn 0 0.3p
+cb1 ep bp 500f
+cb2 ep bn 500f
+cb3 en bp 500f
+cb4 en bn 500f
+
+xmbias mib1 mib2 vdd 0 bias
+xexc 0 vdd excp excn vdd 0 vref exc
+xtrim 0 0 0 0 0 0 0 0 sp1 sn1 vdd 0 vref trim
+xres1 sp1 sn1 y1p y1n d1p d1n lp2 lp2n vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vcm vdd 0 res1
+xota1 gp1 gn1 y1p y1n vcm lp1 lp1n lp2 lp2n mib1 vdd 0 ota
+xres2 y1p y1n sp2 sn2 y2p y2n d2p d2n lp2 lp2n lsa lsan 0 vdd lda 0 ldad ldadn 0 vdd
++ vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vcm vdd 0 res2
+xota2 gp2 gn2 y2p y2n vcm lp1 lp1n lp2 lp2n mib2 vdd 0 ota
+xdac 0 lmclk lmclkn ldrv ldrvn d1p d1n d2p d2n bs vdd 0 vref dac
+cbs bs 0 50f
+
+* top-level wire loads, as the macro estimates them
+xw1 sp1 0 cparasitic c=60f
+xw2 sn1 0 cparasitic c=60f
+xw3 sp2 0 cparasitic c=20f
+xw4 sn2 0 cparasitic c=20f
+xw5 y1p 0 cparasitic c=40f
+xw6 y1n 0 cparasitic c=40f
+xw7 y2p 0 cparasitic c=30f
+xw8 y2n 0 cparasitic c=30f
+xw9 d1p 0 cparasitic c=30f
+xw10 d1n 0 cparasitic c=30f
+xw11 d2p 0 cparasitic c=30f
+xw12 d2n 0 cparasitic c=30f
+xw13 excp 0 cparasitic c=50f
+xw14 excn 0 cparasitic c=50f
+
+* summing nodes held near VSS through 10 MOhm, as for the OTA alone
+rs1p sp1 0 10Meg
+rs1n sn1 0 10Meg
+rs2p sp2 0 10Meg
+rs2n sn2 0 10Meg
+
+* double injection at each OTA's gates (voltage, then current), which keeps the gate capacitance
+* on the summing node
+evp1 xp1 sp1 vv1 0 0.5
+evn1 xn1 sn1 vv1 0 -0.5
+vmp1 xp1 gp1 0
+vmn1 xn1 gn1 0
+gip1 0 xp1 vi1 0 0.5
+gin1 0 xn1 vi1 0 -0.5
+evp2 xp2 sp2 vv2 0 0.5
+evn2 xn2 sn2 vv2 0 -0.5
+vmp2 xp2 gp2 0
+vmn2 xn2 gn2 0
+gip2 0 xp2 vi2 0 0.5
+gin2 0 xn2 vi2 0 -0.5
+vv1 vv1 0 dc 0 ac 0
+vi1 vi1 0 dc 0 ac 0
+vv2 vv2 0 dc 0 ac 0
+vi2 vi2 0 dc 0 ac 0
+
+* the dac's slave latch holds its state in the P2 state, so its level is given to the operating point
+.nodeset v(xdac.s)=0 v(xdac.m)={vdd}
 
 * kit capacitors on their own, for their values at this corner
 * Same sizes as the storage capacitor (res1), the sampling capacitor (res2), the CMFB sense capacitor
@@ -72,12 +167,23 @@ xqu qu 0 cap_cmim w=1.95u l=1.95u
 btemp tempc 0 v=temper
 
 .csparam vref_v={vref}
+.csparam vdd_v={vdd}
 
 * CMFB hold for the small-signal runs
 * The switched-capacitor CMFB has no DC path, so a transient from power-up finds its control level
 * and this source holds CMC there for .op, .ac and .noise. The 1e15 Ohm keeps it out of the transient.
 rhold xdut.cmc hold 1e15
 vhold hold 0 dc 0
+
+* The OTAs of the macro loops sit in other DC surroundings, so servos move their CMC from that level
+* until their output common mode is the settled one. The 1 GH keeps the servos out of the loops.
+vocm ocm_target 0 dc {vcm}
+bsv1 sv1 0 v = v(hold) + (v(y1p)+v(y1n))/2 - v(ocm_target)
+bsv2 sv2 0 v = v(hold) + (v(y2p)+v(y2n))/2 - v(ocm_target)
+lsv1 sv1 hl1 1G
+lsv2 sv2 hl2 1G
+rhold1 hl1 xota1.cmc 1e15
+rhold2 hl2 xota2.cmc 1e15
 
 .control
 * power up and settle the CMFB, 48 clock cycles
@@ -138,23 +244,14 @@ if ocm_shift gt 0.005
   quit
 end
 
-* open-loop gain at 10 Hz, loop gain and phase margin at the crossover
+* open-loop gain at 10 Hz and loaded GBW of the OTA alone
 ac dec 40 10 1G
 let a = (v(outp)-v(outn))/(v(gp)-v(gn))
 let adb = db(a)
-let t = -(v(sump)-v(sumn))/(v(gp)-v(gn))
-let tdb = db(t)
-let tph = 180/pi*cph(t)
 meas ac dc_gain_db find adb at=10
 meas ac gbw when adb=0 fall=1
-meas ac fc when tdb=0 fall=1
-meas ac ph_c find tph when tdb=0 fall=1
 let gbw_mhz = gbw/1e6
-let fc_mhz = fc/1e6
-let pm_deg = 180 + ph_c
 echo "gbw_mhz = $&gbw_mhz"
-echo "fc_mhz = $&fc_mhz"
-echo "pm_deg = $&pm_deg"
 
 * input capacitance of one side at the carrier
 let yin = i(vigp)/v(gp)
@@ -169,7 +266,6 @@ echo "cs_pf = $&cs_pf"
 let cl_pf = $cload
 echo "cl_pf = $&cl_pf"
 set cs = $&cs_pf
-set fcm = $&fc_mhz
 
 * input-referred differential noise at the carrier (estimate from .noise)
 noise v(outp,outn) vin lin 3 639k 641k
@@ -183,11 +279,78 @@ noise v(outp,outn) vin lin 3 9.99e6 10.01e6
 setplot noise3
 let white_nv = inoise_spectrum[1]*1e9
 echo "white_nv = $&white_nv"
+set white = $&white_nv
+
+* macro loops in both phase states, each OTA's CMC held at the level found above
+* T = (Tv*Ti - 1)/(Tv + Ti + 2) from a voltage and a current injection at the same point.
+alter rhold1 = 1
+alter rhold2 = 1
+alter vocm dc = $ocm_settled
+set pm_worst = 180
+set fc_first = 0
+foreach state 2 1
+  if $state eq 1
+    alter vlp1 dc = $&vdd_v
+    alter vlp1n dc = 0
+    alter vlp2 dc = 0
+    alter vlp2n dc = $&vdd_v
+    alter vlsa dc = $&vdd_v
+    alter vlsan dc = 0
+    alter vlda dc = 0
+    alter vldad dc = 0
+    alter vldadn dc = $&vdd_v
+    alter vlmclk dc = 0
+    alter vlmclkn dc = $&vdd_v
+    alter vldrv dc = $&vdd_v
+    alter vldrvn dc = 0
+  end
+  op
+  let ocm_loop = max(abs((v(y1p)+v(y1n))/2 - $ocm_settled), abs((v(y2p)+v(y2n))/2 - $ocm_settled))
+  if ocm_loop gt 0.005
+    echo "ERROR: an OTA of the macro loops sits $&ocm_loop V off the settled common mode in P$state"
+    quit
+  end
+  foreach loop 1 2
+    alter vv$loop ac = 1
+    ac dec 40 100k 1G
+    let tv = -(v(sp$loop)-v(sn$loop))/(v(xp$loop)-v(xn$loop))
+    set vplot = $curplot
+    alter vv$loop ac = 0
+    alter vi$loop ac = 1
+    ac dec 40 100k 1G
+    alter vi$loop ac = 0
+    let ix = i(vmp$loop) - i(vmn$loop)
+    let ti = (1 - ix)/ix
+    let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    meas ac fc when tdb=0 fall=1
+    meas ac ph_c find tph when tdb=0 fall=1
+    let fc_mhz = fc/1e6
+    let pm = 180 + ph_c
+    echo "pm{$loop}_p{$state}_deg = $&pm"
+    echo "fc{$loop}_p{$state}_mhz = $&fc_mhz"
+    if pm lt $pm_worst
+      set pm_worst = $&pm
+    end
+    if $loop eq 1
+      if fc_mhz gt $fc_first
+        set fc_first = $&fc_mhz
+      end
+    end
+  end
+end
+
+* worst margin of the four loops, and the first resonator's higher crossover, which is also the
+* noise bandwidth of the OTA term
+echo "pm_deg = $pm_worst"
+echo "fc_mhz = $fc_first"
+set fcm = $fc_first
 
 * terms of the noise estimate, read by benches/noise_est.tcl
 echo "temp_c $temp" > noise.par
 echo "vref $&vref_v" >> noise.par
-echo "white_nv $&white_nv" >> noise.par
+echo "white_nv $white" >> noise.par
 echo "fc_mhz $fcm" >> noise.par
 echo "cswitch_pf $cswitch" >> noise.par
 echo "cs_pf $cs" >> noise.par

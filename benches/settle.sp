@@ -1,93 +1,51 @@
-Ardiq first resonator settling after a full-scale charge
-* The input is x = +500 fF and the decision is held low, so input and DAC1 add 1 pC per side
-* in one P2. Two cycles later pair 2 restarts from that state, reverses and takes the opposite
-* input edge, so res1 moves about 0.43 V differential in the third P2 after reset (cycle 22). We time that P2 from
-* its rising edge to 0.05 % of the step, against the value settled at the end of the next P1.
+Ardiq first resonator settling in a running conversion, P2 held at each carrier phase
+.param x_ff=250 imbalance_ff=0 trim_sign=0 trim_mag=0
 .include spice/ardiq.sp
+.include benches/trim_pins.inc
+.include benches/macro.inc
 
-.param ts=390.625n c0=500f x_total=500f
+* CLK held low for 8 cycles after the P2 edges of conversion cycles 24 to 27
+* One P2 of each carrier phase then lasts 3.3 us and y1 comes to rest, which is the value that each
+* P2 is timed against. The bench pulls the pin down through 0.1 Ohm while the clock source keeps
+* toggling behind its 50 Ohm, and lets go while the source is low.
+.param first_hold={reset_end + 24.25*ts + 20n}
+VHOLD hold 0 PULSE(0 1 {first_hold} 1n 1n {8*ts - 1n} {9*ts})
+SHOLD clk 0 hold 0 clock_hold
+.model clock_hold sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 
-* supplies and references, ramped from zero in 50 ns (the CMFB nodes have no DC path)
-VDDS vdds 0 PWL(0 0 50n {vdd})
-RVDD vdds vdd 1
-VREFS vrefs 0 PWL(0 0 50n {vref})
-RVREF vrefs vref 10
-CVREF vref 0 100p
-VCMS vcms 0 PWL(0 0 50n {vcm})
-RVCM vcms vcm 10
-CVCM vcm 0 100p
+* one DAC unit and one storage capacitor on their own, for the full-scale step at this corner
+VCD cdac 0 PWL(0 0 5n 0 6n 1)
+XCD cdac 0 cap_cmim w=12.85u l=12.85u
+VCF cstore 0 PWL(0 0 5n 0 6n 1)
+XCF cstore 0 cap_cmim w=68.3u l=68.3u
 
-* clock, reset, decision
-VCLK clks 0 PULSE(0 {vdd} {4*ts} 1n 1n {ts/2-1n} {ts})
-RCLK clks clk 50
-VRST rsts 0 PWL(0 0 {20.25*ts} 0 {20.25*ts+1n} {vdd})
-RRST rsts rst_n 50
-VDEC dec 0 0
-
-* sensor bridge at full scale
-RSP1 excp ep 2k
-RSP2 excn en 2k
-RSP3 sump sp 2k
-RSP4 sumn sn 2k
-CEP ep 0 0.3p
-CEN en 0 0.3p
-CSP sp 0 0.3p
-CSN sn 0 0.3p
-CB1 ep sp {c0+x_total/2}
-CB2 ep sn {c0-x_total/2}
-CB3 en sp {c0-x_total/2}
-CB4 en sn {c0+x_total/2}
-
-* blocks of the macro around res1, with res2 as its load
-Xclkgen clk rst_n p1 p1_n p2 p2_n drv drv_n w0 w0_n w1 w1_n w2 w2_n w3 w3_n
-+ sa sa_n sb sb_n da db dad dad_n dbd dbd_n mclk mclk_n rst exl exl_n cph1 cph0 vdd 0 clkgen
-Xexc exl exl_n excp excn vdd 0 vref exc
-Xtrim 0 0 0 0 0 0 0 exl sump sumn vdd 0 vref trim
-Xres1 sump sumn y1p y1n d1p d1n p2 p2_n w0 w0_n w1 w1_n w2 w2_n w3 w3_n rst rst_n vcm vdd 0 res1
-Xota1 sump sumn y1p y1n vcm p1 p1_n p2 p2_n ib1 vdd 0 ota
-Xres2 y1p y1n s2p s2n y2p y2n d2p d2n p2 p2_n sa sa_n sb sb_n da db dad dad_n dbd dbd_n
-+ w0 w0_n w1 w1_n w2 w2_n w3 w3_n rst rst_n vcm vdd 0 res2
-Xota2 s2p s2n y2p y2n vcm p1 p1_n p2 p2_n ib2 vdd 0 ota
-Xdac dec mclk mclk_n drv drv_n d1p d1n d2p d2n bs vdd 0 vref dac
-Xbias ib1 ib2 vdd 0 bias
-XW1 sump 0 cparasitic c=60f
-XW2 sumn 0 cparasitic c=60f
-XW5 y1p 0 cparasitic c=40f
-XW6 y1n 0 cparasitic c=40f
-XW7 clk 0 cparasitic c=100f
-XW8 rst_n 0 cparasitic c=50f
-
-.csparam tstop={24*ts}
-.csparam edge_fall={22.5*ts}
-.csparam hold_end={23.5*ts-2n}
-.save v(y1p) v(y1n) v(p2) v(clk)
+.csparam tstop={first_hold + 35.2*ts}
+.csparam rest_s={8*ts}
+.csparam vref_v={vref}
+.csparam vdd_v={vdd}
+.save v(xdut.y1p) v(xdut.y1n) v(xdut.p2) i(vcd) i(vcf)
 
 .control
-* 2 ns ceiling
-tran 1n $&tstop 0 2n uic
-meas tran vdd_top max v(clk)
-let half = vdd_top/2
-meas tran p2_start WHEN v(p2)=$&half RISE=1 FROM=$&edge_fall
-meas tran p2_end WHEN v(p2)=$&half FALL=1 FROM=$&p2_start
-let before = p2_start - 1n
-let y1 = v(y1p) - v(y1n)
-meas tran v_initial FIND y1 AT=$&before
-meas tran v_final FIND y1 AT=$&hold_end
-meas tran v_p2_end FIND y1 AT=$&p2_end
-let step_v = v_final - v_initial
-let tolerance = abs(step_v)*5e-4
-let step_mv = step_v*1e3
-echo "step_mv = $&step_mv"
+* full-scale step: a DAC packet and a full-scale input packet, 2*C_DAC*VREF each a side, on C_f
+tran 1n 200n uic
+meas tran qdac integ i(vcd) from=0 to=100n
+meas tran qstore integ i(vcf) from=0 to=100n
+let full_scale_v = 2*(4*qdac*vref_v)/qstore
+let full_scale_mv = full_scale_v*1e3
+echo "full_scale_mv = $&full_scale_mv"
+echo "full_scale_v $&full_scale_v" > settle.par
+echo "vdd $&vdd_v" >> settle.par
+echo "rest_s $&rest_s" >> settle.par
+echo "holds 4" >> settle.par
 
-* Not settled by the end of P2 counts as a miss, whatever the crossings say.
-let time_ns = 1000
-if abs(v_p2_end - v_final) lt tolerance
-  let error = abs(y1 - v_final)
-  meas tran settled WHEN error=$&tolerance FALL=LAST FROM=$&p2_start TO=$&p2_end
-  let time_ns = (settled - p2_start)*1e9
+foreach x 250 500
+  alterparam x_ff = $x
+  reset
+  tran 10n $&tstop 0 10n uic
+  rusage time tranpoints
+  let y1 = v(xdut.y1p) - v(xdut.y1n)
+  wrdata settle_{$x}.dat y1 v(xdut.p2)
+  echo "case $x settle_{$x}.dat" >> settle.par
 end
-echo "time_ns = $&time_ns"
-let p2_ns = (p2_end - p2_start)*1e9
-echo "p2_ns = $&p2_ns"
 .endc
 .end
