@@ -45,14 +45,14 @@ XL2 vdd p1_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.9
 XL3 0 p2 0 0 sg13_lv_nmos w=6.3u l=0.13u ng=1 as=1.827p ad=1.827p ps=13.18u pd=13.18u
 XL4 0 p2_n 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XL5 vdd p2_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XL6 0 w0 0 0 sg13_lv_nmos w=16u l=0.13u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-XL7 0 w1 0 0 sg13_lv_nmos w=16u l=0.13u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-XL8 0 w2 0 0 sg13_lv_nmos w=16u l=0.13u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-XL9 0 w3 0 0 sg13_lv_nmos w=16u l=0.13u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-XL10 vdd w0_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-XL11 vdd w1_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-XL12 vdd w2_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-XL13 vdd w3_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+XL6 0 w0 0 0 sg13_lv_nmos w=48u l=0.13u ng=24 as=7.25p ad=6.96p ps=115.6u pd=105.5u
+XL7 0 w1 0 0 sg13_lv_nmos w=48u l=0.13u ng=24 as=7.25p ad=6.96p ps=115.6u pd=105.5u
+XL8 0 w2 0 0 sg13_lv_nmos w=48u l=0.13u ng=24 as=7.25p ad=6.96p ps=115.6u pd=105.5u
+XL9 0 w3 0 0 sg13_lv_nmos w=48u l=0.13u ng=24 as=7.25p ad=6.96p ps=115.6u pd=105.5u
+XL10 vdd w0_n vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=14.5p ad=13.9p ps=209.6u pd=200.8u
+XL11 vdd w1_n vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=14.5p ad=13.9p ps=209.6u pd=200.8u
+XL12 vdd w2_n vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=14.5p ad=13.9p ps=209.6u pd=200.8u
+XL13 vdd w3_n vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=14.5p ad=13.9p ps=209.6u pd=200.8u
 XL14 0 sa 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XL15 0 sb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XL16 vdd sa_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u

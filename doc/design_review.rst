@@ -292,3 +292,9 @@ gave the following cases.
      - ``edges`` (row ``edges_finished``), ``benches/rails.tcl`` (a short record fails), the
        conversions' demodulation (too few clock edges fails). Outside CI, ``edges`` at step ceilings
        of 8 to 12 ns and at the crossings (``doc/failures.rst``, ``doc/crossings.rst``).
+   * - R30
+     - The plain-load ``ota`` bench hid OTA1's 47.6 deg at slow in the macro, and res1 settled in
+       416 ns.
+     - blocking
+     - Wider output-side window gates in res1 and res2, and wider CMFB share gates.
+     - ``ota`` (loops of the macro), ``settle`` (held P2s).

@@ -388,12 +388,15 @@ Settling tail from the CMFB switched capacitors
    switches were tried and dropped, because the value at the end of P2 then stood 0.4 mV off the
    value at the end of P1. The new OTA settles in 152 ns at slow, most of it slewing at 35 uA
    a side into the larger load.
+   The share gates were made four times wider later, once the settle bench read each P2 against the
+   value where y1 comes to rest (see "Window gates cut the margin and the settling at slow").
 
 Ringing after slewing at slow
    The remaining ring after slewing (about 40 mV of overshoot at slow) comes from the storage pair's
    output-side transmission gates in res1. Their resistance and the storage capacitor put a pole near
    the loop crossover at slow. A copy of the settle bench with four times wider switches in res1 did
-   not ring. res1 is unchanged.
+   not ring. res1 kept its gates until the margin was measured on the loop in the macro (see "Window
+   gates cut the margin and the settling at slow").
 
 Start-up edge stopped the settle bench
    With 33.5 um compensation capacitors, the settle bench stopped at typ with "timestep too small,
@@ -670,3 +673,25 @@ CMFB offset of the extracted OTA at ``ss_passive_bcs`` (open)
    Y), gave 0.40, 0.50 and 0.95 % at the corners and at most 0.83 % at the four crossings. That would
    leave the fast corner 0.05 % from the limit, so MY2 keeps Y beside the stub, and the crossing miss
    stays listed under ``crossings`` in ``signoff/pending``.
+
+Window gates cut the margin and the settling at slow
+   The ``ota`` bench closed the loop on a plain 7 pF capacitor with 3 pF on the summing node, 3 pF
+   of load and no switch, so it reported the OTA's own margin (88.9 deg at slow). In the macro each
+   OTA closes its loop through the output-side window gates of its resonator, which sit near VCM. At
+   ss, 1.08 V and 0 C the 2u NMOS there hardly conducts (320 kOhm at 0.6 V) and the 4u PMOS leaves
+   11 kOhm, a pole near the loop crossover. The bench now breaks the loops of the macro by double
+   injection in both phase states, and gave 47.6 deg for OTA1 and 56.1 deg for OTA2 at slow. The
+   ``settle`` bench now holds P2 until y1 rests, in cycles 24 to 27 of a running conversion at
+   x = +250 fF and +500 fF. res1 rang at about 7.7 MHz after slewing and settled in up to 416 ns,
+   where the earlier bench, which read one P2 against the end of the next P1, gave 159 ns.
+
+   Scratch copies of the extracted netlists with wider PMOS gates gave 70.6, 75.7 and 78.7 deg at
+   slow for 4, 6 and 8 times the width. With 12u/32u gates in res1 and 8u/16u in res2 the ring was
+   gone, but a tail of about 0.2 mV with a time constant near 150 ns remained, and the worst case
+   took 237 ns. Saved inner nodes of the OTA showed the output common mode, the tail node and the
+   CMFB node Y drifting together over that time while CMC stood still. The CMFB's 0.5 pF share
+   capacitors reach the outputs through 0.5u/1u gates, also near VCM, and the drift of the common
+   mode moves the gain of the low output, which sits near 0.51 V in that case. A wider MY2 alone
+   made it worse (282 ns). Share gates of 2u/4u brought the worst case to 163.7 ns on the scratch
+   copy, and the bench gives 165.9 ns on the redrawn core (``signoff sim`` at slow). The crossings
+   have not been rerun on this netlist.

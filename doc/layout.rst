@@ -129,6 +129,10 @@ SUMP and SUMN sit in the middle with an empty track between them. With the track
 use, the W0 track lay beside SUMP (2.4 fF, against 0.3 fF to SUMN) and res1 missed the ``settling``
 row at slow.
 
+The output-side window gates are 12 um NMOS and 32 um PMOS in 6 and 8 fingers, with the plate on the
+inner strips. Each window's two PMOS gates follow a well tap of their own, because four of them
+between taps left p+ active more than 20 um from a tie (LU.a).
+
 The schematic's estimated bottom-plate parasitics (350 fF on each B node) and wire loads are gone
 from ``spice/res1.sp``. The extracted network carries 885 fF of wiring in all.
 

@@ -500,11 +500,11 @@ def res1():
                                                    (crossed, "SUMN", "SUMP", "OUTN", "OUTP")):
             switches_n.mos("nmos", "2u", "0.13u", 1, top_p, window, sum_p)
             switches_n.mos("nmos", "2u", "0.13u", 1, top_n, window, sum_n)
-            switches_n.mos("nmos", "2u", "0.13u", 1, bottom_p, window, out_p)
-            switches_n.mos("nmos", "2u", "0.13u", 1, bottom_n, window, out_n)
-            switches_p.mos("pmos", "4u", "0.13u", 1, bottom_p, window + "_N", out_p)
-            switches_p.mos("pmos", "4u", "0.13u", 1, bottom_n, window + "_N", out_n)
-        switches_p.tap("VDD")
+            switches_n.mos("nmos", "12u", "0.13u", 6, bottom_p, window, out_p)
+            switches_n.mos("nmos", "12u", "0.13u", 6, bottom_n, window, out_n)
+            switches_p.tap("VDD")
+            switches_p.mos("pmos", "32u", "0.13u", 8, bottom_p, window + "_N", out_p)
+            switches_p.mos("pmos", "32u", "0.13u", 8, bottom_n, window + "_N", out_n)
 
     # DAC1 plates, reset and output common mode
     switches_n.tap("VSS")
@@ -571,8 +571,8 @@ def ota():
     cascodes.mos("nmos", "0.3u", "0.13u", 1, "RP", "P1", "VCM")
     cascodes.mos("nmos", "0.3u", "0.13u", 1, "RN", "P1", "VCM")
     cascodes.mos("nmos", "0.15u", "0.13u", 1, "Y", "P1", "IREF")
-    cascodes.mos("nmos", "0.5u", "0.13u", 1, "RP", "P2", "OUTP")
-    cascodes.mos("nmos", "0.5u", "0.13u", 1, "RN", "P2", "OUTN")
+    cascodes.mos("nmos", "2u", "0.13u", 1, "RP", "P2", "OUTP")
+    cascodes.mos("nmos", "2u", "0.13u", 1, "RN", "P2", "OUTN")
     # MY2 keeps CMC off the strip beside its gate stub. There, 0.45 fF from P2 added 0.33 % to the cmfb
     # error at fast.
     cascodes.mos("nmos", "0.15u", "0.13u", 1, "CMC", "P2", "Y")
@@ -603,8 +603,8 @@ def ota():
     loads.tap("VDD")
     loads.mos("pmos", "0.3u", "0.13u", 1, "RP", "P1_N", "VCM")
     loads.mos("pmos", "0.3u", "0.13u", 1, "RN", "P1_N", "VCM")
-    loads.mos("pmos", "1u", "0.13u", 1, "RP", "P2_N", "OUTP")
-    loads.mos("pmos", "1u", "0.13u", 1, "RN", "P2_N", "OUTN")
+    loads.mos("pmos", "4u", "0.13u", 1, "RP", "P2_N", "OUTP")
+    loads.mos("pmos", "4u", "0.13u", 1, "RN", "P2_N", "OUTN")
     loads.tap("VDD")
     loads.pair("pmos", "10u", "1u", 7, ("SP", "VBP", "VDD"), ("SN", "VBP", "VDD"))
     loads.tap("VDD")

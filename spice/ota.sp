@@ -86,12 +86,13 @@ XMRN2 RN P1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18
 XMY1 Y P1 IREF VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
 * share with the sense capacitors on P2
-* Transmission gates, since the outputs swing from 0.35 to 0.85 V. Their resistance and the 0.5 pF
-* form a pole-zero doublet near 5 MHz. The compensation capacitors keep its share of the load small.
-XMOP1 RP P2 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMOP2 RP P2_N OUTP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMON1 RN P2 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMON2 RN P2_N OUTN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* Transmission gates, since the outputs swing from 0.35 to 0.85 V. At slow and 0 C a 0.5u/1u gate
+* near VCM left a common-mode tail of about 150 ns in each P2, which the low output's gain turned
+* into 0.2 mV of differential error. 2u/4u settles the share within the P2.
+XMOP1 RP P2 OUTP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMOP2 RP P2_N OUTP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMON1 RN P2 OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMON2 RN P2_N OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMY2 Y P2 CMC VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
 * The wiring loads come from the drawn layout (layout/core.py), extracted by signoff.

@@ -11,36 +11,39 @@ XC2N A2N B2N cap_cmim w=68.3u l=68.3u
 
 * pair 1 straight (W0), summing side at VSS level
 * 2u keeps 7 pF within a few ns at 0 V source
+* The output-side gates sit near VCM, where at ss, 1.08 V and 0 C the NMOS hardly conducts and a
+* 4u PMOS alone leaves 11 kOhm in series with the storage pair, a pole near the loop crossover
+* (48 deg of margin). 32u with 12u leave 1.4 kOhm at 0.6 V and 3.1 kOhm at 0.55 V, the worst level.
 XM1 A1P W0 SUMP VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM2 A1N W0 SUMN VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM3 B1P W0 OUTP VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM4 B1P W0_N OUTP VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM5 B1N W0 OUTN VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM6 B1N W0_N OUTN VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM3 B1P W0 OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.32p ad=1.74p ps=18.32u pd=13.74u
+XM4 B1P W0_N OUTP VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XM5 B1N W0 OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.32p ad=1.74p ps=18.32u pd=13.74u
+XM6 B1N W0_N OUTN VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
 
 * pair 1 crossed (W2)
 XM7 A1P W2 SUMN VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM8 A1N W2 SUMP VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM9 B1P W2 OUTN VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM10 B1P W2_N OUTN VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM11 B1N W2 OUTP VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM12 B1N W2_N OUTP VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM9 B1P W2 OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.32p ad=1.74p ps=18.32u pd=13.74u
+XM10 B1P W2_N OUTN VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XM11 B1N W2 OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.32p ad=1.74p ps=18.32u pd=13.74u
+XM12 B1N W2_N OUTP VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
 
 * pair 2 straight (W1)
 XM13 A2P W1 SUMP VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM14 A2N W1 SUMN VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM15 B2P W1 OUTP VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM16 B2P W1_N OUTP VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM17 B2N W1 OUTN VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM18 B2N W1_N OUTN VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM15 B2P W1 OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.32p ad=1.74p ps=18.32u pd=13.74u
+XM16 B2P W1_N OUTP VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XM17 B2N W1 OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.32p ad=1.74p ps=18.32u pd=13.74u
+XM18 B2N W1_N OUTN VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
 
 * pair 2 crossed (W3)
 XM19 A2P W3 SUMN VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM20 A2N W3 SUMP VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM21 B2P W3 OUTN VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM22 B2P W3_N OUTN VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM23 B2N W3 OUTP VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM24 B2N W3_N OUTP VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM21 B2P W3 OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.32p ad=1.74p ps=18.32u pd=13.74u
+XM22 B2P W3_N OUTN VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XM23 B2N W3 OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.32p ad=1.74p ps=18.32u pd=13.74u
+XM24 B2N W3_N OUTP VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
 
 * DAC1, two 250 fF units per side
 * One unit is C_DAC. The complementary drive moves each plate by VREF, so 2 units give 0.5 pC per side.
