@@ -289,7 +289,10 @@ so.
 ## Operation
 
 EXCP reaches SUMP through Cp = C0 + x/2 and SUMN through Cn = C0 - x/2, and EXCN does the reverse, so
-every excitation edge puts x·VREF on SUMP and the opposite on SUMN. The input charge follows
+every excitation edge puts x·VREF on SUMP and the opposite on SUMN. The figures in this README hold
+for a bridge of C0 = 500 fF per arm, with 2 kOhm in series with each electrode, 0.3 pF from each
+electrode to ground and a baseline imbalance of up to ±200 fF. A larger C0 or electrode capacitance
+slows the first resonator and raises its noise. The input charge follows
 x·VREF·c[n] with c = (+1, 0, -1, 0), and CPH = 0, 1, 2, 3 gives c = +1, 0, -1, 0 for the BS bit at the
 same CLK rising edge. The demodulated output is
 
