@@ -54,41 +54,13 @@ proc demod::read_parameters {path} {
     return $parameters
 }
 
-# Reads the wrdata table of clk, bs, cph1 and cph0, where a time column precedes each vector.
+# Reads the wrdata table of clk, bs, cph1 and cph0.
 proc demod::read_waves {path} {
-    variable number
-
-    set text [textfile::read_nonempty $path {waveform file}]
-
     set waves [dict create time {} clk {} bs {} cph1 {} cph0 {}]
-    set lineNumber 0
-    set previous {}
-    foreach line [split [string trimright $text] \n] {
-        incr lineNumber
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 8} {
-            error "$path line $lineNumber: expected 8 columns"
+    foreach row [textfile::read_wrdata $path 4] {
+        foreach name {time clk bs cph1 cph0} value $row {
+            dict lappend waves $name $value
         }
-        foreach field $fields {
-            if {![regexp $number $field]} {
-                error "$path line $lineNumber: not a number"
-            }
-        }
-        lassign $fields t clk t1 bs t2 cph1 t3 cph0
-        if {$t1 != $t || $t2 != $t || $t3 != $t} {
-            error "$path line $lineNumber: time columns differ"
-        }
-        if {$previous ne {} && $t < $previous} {
-            error "$path line $lineNumber: time goes back"
-        }
-        set previous $t
-        dict lappend waves time [expr {double($t)}]
-        foreach name {clk bs cph1 cph0} {
-            dict lappend waves $name [expr {double([set $name])}]
-        }
-    }
-    if {[llength [dict get $waves time]] < 2} {
-        error "$path: fewer than two rows"
     }
     return $waves
 }

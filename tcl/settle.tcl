@@ -50,39 +50,9 @@ proc settle::read_parameters {path} {
     return $parameters
 }
 
-# Reads the wrdata table of y1 and P2: time, y1, time, p2 on each line.
+# Reads the wrdata table of y1 and P2, one {time y1 p2} a line.
 proc settle::read_waves {path} {
-    variable number
-    set text [textfile::read_nonempty $path {waveform file}]
-
-    set rows {}
-    set lineNumber 0
-    set last -1
-    foreach line [split [string trimright $text] \n] {
-        incr lineNumber
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
-            error "$path line $lineNumber: expected 4 columns, found [llength $fields]"
-        }
-        foreach field $fields {
-            if {![regexp $number $field]} {
-                error "$path line $lineNumber: '$field' is not a number"
-            }
-        }
-        lassign $fields time y1 time2 p2
-        if {$time != $time2} {
-            error "$path line $lineNumber: the time columns differ"
-        }
-        if {$time <= $last} {
-            error "$path line $lineNumber: time does not increase"
-        }
-        set last $time
-        lappend rows [list [expr {double($time)}] [expr {double($y1)}] [expr {double($p2)}]]
-    }
-    if {[llength $rows] < 2} {
-        error "$path: fewer than two points"
-    }
-    return $rows
+    textfile::read_wrdata $path 2
 }
 
 # y1 at a time, linear between points
@@ -91,7 +61,7 @@ proc settle::value_at {rows time} {
     foreach row $rows {
         lassign $row t y
         if {$t >= $time} {
-            if {$previous eq {}} {
+            if {$previous eq {} || $t == [lindex $previous 0]} {
                 return $y
             }
             lassign $previous t0 y0

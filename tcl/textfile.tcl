@@ -14,3 +14,43 @@ proc textfile::read_nonempty {path kind} {
     }
     return $text
 }
+
+# Reads a table that ngspice's wrdata writes for the given count of vectors, a time column before
+# each. Returns one list a line: the time, then the vectors' values.
+proc textfile::read_wrdata {path vectors} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set text [read_nonempty $path {waveform file}]
+
+    set rows {}
+    set lineNumber 0
+    set previous {}
+    foreach line [split [string trimright $text] \n] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 * $vectors} {
+            error "$path line $lineNumber: expected [expr {2 * $vectors}] columns"
+        }
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                error "$path line $lineNumber: not a number"
+            }
+        }
+        set t [lindex $fields 0]
+        set row [list [expr {double($t)}]]
+        foreach {time value} $fields {
+            if {$time != $t} {
+                error "$path line $lineNumber: time columns differ"
+            }
+            lappend row [expr {double($value)}]
+        }
+        if {$previous ne {} && $t < $previous} {
+            error "$path line $lineNumber: time goes back"
+        }
+        set previous $t
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        error "$path: fewer than two rows"
+    }
+    return $rows
+}

@@ -128,7 +128,7 @@ test settle-10 {a garbled line fails} {
     puts $channel "0 0.1 0 0\n1e-9 0.1 1e-9"
     close $channel
     list [catch {settle::read_waves $path} message] $message
-} [list 1 "$scratch/garbled.dat line 2: expected 4 columns, found 3"]
+} [list 1 "$scratch/garbled.dat line 2: expected 4 columns"]
 
 test settle-11 {a record that ends before the last P2 has lasted the rest time fails} {
     set folder [file join $scratch ended]
