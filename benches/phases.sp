@@ -42,9 +42,9 @@ x4 exl exl_n excp excn vdd 0 vref exc
 * switch gates of res1, res2 and both OTAs, one device for each net and kind
 XL1 0 p1 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
 XL2 vdd p1_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
-XL3 0 p2 0 0 sg13_lv_nmos w=6.3u l=0.13u ng=1 as=1.827p ad=1.827p ps=13.18u pd=13.18u
+XL3 0 p2 0 0 sg13_lv_nmos w=18.3u l=0.13u ng=1 as=5.307p ad=5.307p ps=37.18u pd=37.18u
 XL4 0 p2_n 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XL5 vdd p2_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XL5 vdd p2_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
 XL6 0 w0 0 0 sg13_lv_nmos w=48u l=0.13u ng=24 as=7.25p ad=6.96p ps=115.6u pd=105.5u
 XL7 0 w1 0 0 sg13_lv_nmos w=48u l=0.13u ng=24 as=7.25p ad=6.96p ps=115.6u pd=105.5u
 XL8 0 w2 0 0 sg13_lv_nmos w=48u l=0.13u ng=24 as=7.25p ad=6.96p ps=115.6u pd=105.5u

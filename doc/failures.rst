@@ -695,3 +695,9 @@ Window gates cut the margin and the settling at slow
    made it worse (282 ns). Share gates of 2u/4u brought the worst case to 163.7 ns on the scratch
    copy, and the bench gives 165.9 ns on the redrawn core (``signoff sim`` at slow). The crossings
    have not been rerun on this netlist.
+
+res2's DAC plate past the rails at x = -350 fF
+   With the wider gates, the first clean-clone run gave 200.9 mV in ``rails_span`` at typ, against
+   198.7 mV before and 200 mV allowed. The node was res2's DAC plate on GN at the P2 edge, 30 mV
+   below its summing node, which dipped to -170 mV while the 1u switch between them closed. The two
+   summing-side DAC switches of res2 are now 2u.

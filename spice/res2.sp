@@ -77,8 +77,10 @@ XM50 SBP DBD_N SBN VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4
 * DAC2, one 250 fF unit per side
 XD1 GP D2P cap_cmim w=12.85u l=12.85u
 XD2 GN D2N cap_cmim w=12.85u l=12.85u
-XM25 GP P2 SUMP VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM26 GN P2 SUMN VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* 2u, because with 1u the plate lagged 30 mV behind the summing node's dip at the P2 edge and went
+* 201 mV below VSS at x = -350 fF
+XM25 GP P2 SUMP VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM26 GN P2 SUMN VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM27 GP P2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM28 GN P2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
