@@ -14,6 +14,11 @@ their own configuration, ``sweeps/crossings.toml``, with its own corners in plac
 and it repeats the specification's limits for the block benches at every crossing. ``make crossings``
 runs all of it through ``signoff run``.
 
+The figures below were taken before the output-side window gates of res1 and res2 and the OTA's
+CMFB share gates were widened, with the earlier ``ota`` bench (the OTA in a plain capacitor load) and
+the earlier ``settle`` bench (one P2 read against the end of the next P1). They have not been
+rerun on the present netlist.
+
 Corners
 -------
 

@@ -134,7 +134,7 @@ inner strips. Each window's two PMOS gates follow a well tap of their own, becau
 between taps left p+ active more than 20 um from a tie (LU.a).
 
 The schematic's estimated bottom-plate parasitics (350 fF on each B node) and wire loads are gone
-from ``spice/res1.sp``. The extracted network carries 885 fF of wiring in all.
+from ``spice/res1.sp``. The extracted network carries 1142 fF of wiring in all.
 
 OTA
 ---
@@ -179,7 +179,7 @@ Results
 -------
 
 Each figure comes from the extracted layout, from the clean-clone run of ``.ci/run`` of commit
-9be091b, in the block's own configuration. LVS counts the devices after dummies and parallel fingers
+0a0693d, in the block's own configuration. LVS counts the devices after dummies and parallel fingers
 are merged.
 
 .. list-table::
@@ -203,16 +203,16 @@ are merged.
      - 45979 um²
      - clean
      - match, 40 devices
-     - 885 fF
+     - 1142 fF
      - spread of DAC1 over storage, 5 samples a corner (at most 1 %)
-     - 0.30 %
+     - 0.41 %
    * - ota
      - 33139 um²
      - clean
      - match, 40 devices
-     - 1405 fF
-     - phase margin (at least 60 deg)
-     - 87.3 deg
+     - 1404 fF
+     - worst phase margin of the loops in the macro (at least 60 deg)
+     - 75.7 deg
 
 The macro's own rows on the extracted core are in the README. The layout fault of
 ``signoff/trim.toml`` is ``tests/faults/trim_unit_on_wrong_bit.patch``, which changes one character

@@ -32,45 +32,58 @@ with the parallel fingers of each device merged, and every other block from its 
 netlist column says which blocks a bench holds. Noise from .noise is an estimate, since ngspice has
 no periodic noise analysis.
 
-The figures come from one clean-clone run of `.ci/run` on 8 cores (commit 9be091b, this netlist),
-which took 20.0 minutes and ended `SIGNOFF OPEN`, unless a row names another run. A clean-clone
-run of commit 7efcf88, which changed documents and pending text only, took 17.9 minutes (1076 s),
-ended `SIGNOFF OPEN` and gave the same figures in every row.
+The figures come from one clean-clone run of `.ci/run` on 8 cores (commit 0a0693d, this netlist),
+which took 31.8 minutes (1909 s) and ended `SIGNOFF OPEN`, unless a row names another run.
 
 | row | limit | typ | slow | fast | bench | netlist |
 |---|---|---|---|---|---|---|
-| function: estimate error at x = +250 fF | <= 10 fF | 0.68 fF | 1.26 fF | 0.73 fF | `mod` | macro, core extracted |
-| function_typ: estimate error at x = -350 fF | <= 10 fF | 1.14 fF | | | `mod_span` | macro, core extracted |
-| supply current while converting, VDD and VREF | <= 700 uA at typ | 542.1 uA | 453.9 uA | 653.1 uA | `mod` | macro, core extracted |
+| function: estimate error at x = +250 fF | <= 10 fF | 0.40 fF | 0.94 fF | 0.15 fF | `mod` | macro, core extracted |
+| function_typ: estimate error at x = -350 fF | <= 10 fF | 3.88 fF | | | `mod_span` | macro, core extracted |
+| supply current while converting, VDD and VREF | <= 700 uA at typ | 542.6 uA | 454.1 uA | 653.5 uA | `mod` | macro, core extracted |
 | OTA DC gain | >= 55 dB | 74.5 dB | 73.0 dB | 73.1 dB | `ota` | OTA extracted |
-| OTA phase margin | >= 60 deg | 88.5 deg | 88.9 deg | 87.3 deg | `ota` | OTA extracted |
-| OTA loaded GBW | (15 MHz planned) | 15.5 MHz | 14.0 MHz | 16.6 MHz | `ota` | OTA extracted |
-| loop crossover f_c, .ac estimate | <= 12 MHz | 10.8 MHz | 10.0 MHz | 11.2 MHz | `ota` | OTA extracted |
-| OTA white input noise, .noise estimate | <= 9.5 nV/rtHz | 7.69 nV/rtHz | 7.54 nV/rtHz | 8.50 nV/rtHz | `ota` | OTA extracted |
-| in-band noise estimate at -6 dBFS | >= 78.4 dB | 78.68 dB | 78.82 dB | **78.25 dB, missed** | `ota` | OTA extracted |
+| OTA phase margin, worst of the four loops in the macro | >= 60 deg | 81.8 deg | 75.7 deg | 81.4 deg | `ota` | macro loops, core extracted |
+| OTA GBW in the plain load | (15 MHz planned) | 15.3 MHz | 13.6 MHz | 16.5 MHz | `ota` | OTA extracted |
+| loop crossover f_c of OTA1 in the macro, .ac estimate | <= 12 MHz | **14.0 MHz, missed** | **13.0 MHz, missed** | **14.8 MHz, missed** | `ota` | macro loops, core extracted |
+| OTA white input noise, .noise estimate | <= 9.5 nV/rtHz | 7.67 nV/rtHz | 7.54 nV/rtHz | 8.50 nV/rtHz | `ota` | OTA extracted |
+| in-band noise estimate at -6 dBFS | >= 78.4 dB | 78.53 dB | 78.68 dB | **78.09 dB, missed** | `ota` | OTA and macro loops extracted |
 | OTA supply current | (200 uA planned) | 244 uA | 204 uA | 295 uA | `ota` | OTA extracted |
-| CMFB error 16 cycles after a 100 mV kick | <= 1 % | 0.61 % | 0.66 % | 0.26 % | `cmfb` | OTA extracted |
+| CMFB error 16 cycles after a 100 mV kick | <= 1 % | 0.64 % | 0.36 % | 0.31 % | `cmfb` | OTA extracted |
 | bias start-up after a 10 us ramp | <= 20 us | 6.6 us | 7.5 us | 6.4 us | `bias` | schematic |
-| res1 settling to 0.05 %, from the P2 edge | <= 195 ns | | 159.0 ns | | `settle` | macro, core extracted |
+| res1 settling to 0.05 % of a full-scale step, worst of 8 held P2s | <= 195 ns | | 165.9 ns | | `settle` | macro, core extracted |
 | trim range, positive and negative | >= 240 fF | 396.0 fF | 431.9 fF | 360.1 fF | `trim_array` | trim extracted |
 | largest trim step, worst of 5 samples | <= 8 fF | 6.40 fF | 6.98 fF | 5.82 fF | `trim_array` | trim extracted |
 | smallest trim step, worst of 5 samples | >= 0 fF | 5.29 fF | 5.82 fF | 4.77 fF | `trim_array` | trim extracted |
-| worst node beyond the rails, x = +250 fF, from t = 0 | <= 200 mV | 164.5 mV | 182.1 mV | 153.1 mV | `rails` | macro, core extracted |
-| the same at x = -350 fF | <= 200 mV | 198.7 mV | | | `rails_span` | macro, core extracted |
-| the same with a +200 fF baseline and code -33 | <= 200 mV | 148.2 mV | | | `rails_trim` | macro, core extracted |
-| the same with the code stepped every 8 cycles | <= 200 mV | 148.1 mV | | | `rails_step` | macro, core extracted |
-| worst plate beyond the rails while converting, x = +250 fF | <= 200 mV | 168.8 mV | 186.9 mV | 164.3 mV | `mod` | macro, core extracted |
+| worst node beyond the rails, x = +250 fF, from t = 0 | <= 200 mV | 146.0 mV | 150.0 mV | 164.7 mV | `rails` | macro, core extracted |
+| the same at x = -350 fF | <= 200 mV | 195.9 mV | | | `rails_span` | macro, core extracted |
+| the same with a +200 fF baseline and code -33 | <= 200 mV | 141.2 mV | | | `rails_trim` | macro, core extracted |
+| the same with the code stepped every 8 cycles | <= 200 mV | 142.1 mV | | | `rails_step` | macro, core extracted |
+| worst plate beyond the rails while converting, x = +250 fF | <= 200 mV | 161.3 mV | 150.9 mV | 184.0 mV | `mod` | macro, core extracted |
 | clkgen, dac and comp finish 176 cycles at reltol = 1e-3 | 1 | 1 | 1 | 1 | `edges` | schematic |
 | phase order and function errors | 0 | 0 | 0 | 0 | `phases` | schematic |
-| shortest P1/P2 non-overlap gap | >= 1 ns | 3.22 ns | 6.06 ns | 2.02 ns | `phases` | schematic |
-| shortest lead from a summing-side switch to its drive plate | >= 0.5 ns | 2.01 ns | 3.74 ns | 1.23 ns | `phases` | schematic |
+| shortest P1/P2 non-overlap gap | >= 1 ns | 3.04 ns | 5.78 ns | 1.90 ns | `phases` | schematic |
+| shortest lead from a summing-side switch to its drive plate | >= 0.5 ns | 1.86 ns | 3.54 ns | 1.12 ns | `phases` | schematic |
 
 On the schematic, before the core was drawn (clean-clone run of commit 9aff2cf), settling took
 167.2 ns, the CMFB error was 0.17, 0.22 and 0.55 %, `rails` gave 145.5, 181.2 and 149.7 mV and the
-plates 145.5, 163.6 and 152.5 mV. The drawn core leaves the slow plates 13 mV from their row, and
-`rails_span` 1.3 mV from its row, the least margin of all. Its worst node is the inner node of res2's
-DAC capacitor on GN at 13.1 us. The worst node of `rails` is the bench's electrode node behind SUMP
-at typ and slow and a storage plate of res1 just after reset at fast.
+plates 145.5, 163.6 and 152.5 mV. `rails_span` keeps the least margin of all, 4.1 mV, at the summing-side
+plate of res2's first storage pair at 10.75 us. The worst node of `rails` is the bench's electrode
+node behind SUMP at typ, a DAC plate of res2 at slow and a storage plate of res1 just after reset at
+fast.
+
+The `ota` bench takes the OTA's own gain, GBW and noise in a plain load (7 pF of feedback, 3 pF on
+the summing node and 3 pF of load), and its margin and crossover on the loops of the macro. There it
+holds res1, res2, trim, exc, dac and the sensor bridge as the top level wires them, with the nets of
+clkgen and comp held at the levels of a P2 and of a P1, and breaks the loop at each OTA's gates by a
+voltage and a current injection. The margin row gives the worst of the four loops (each OTA in each
+phase), and the crossover row the larger of OTA1's two, which the noise estimate also takes. At slow
+the worst loop is OTA2's in P1, and OTA1 has 79.1 deg at 11.7 MHz in P2 and 79.3 deg at 13.0 MHz in
+P1. The plain load gave 88.9 deg at slow, because it has no switch in the feedback path.
+
+The `settle` bench converts at x = +250 fF and +500 fF, holds CLK low for eight cycles after the P2
+edges of cycles 24 to 27 (one P2 of each carrier phase) and times each P2 until y1 stays within
+0.05 % of the full-scale step of the value where it comes to rest. The full-scale step is a DAC packet
+and a full-scale input packet, 2·C_DAC·VREF a side each, on the storage capacitor, 285 mV
+differential at slow. The worst case is the P2 of cycle 25 at +500 fF, a step of 534 mV.
 
 The drawn blocks are judged on their own by `signoff/trim.toml`, `signoff/res1.toml` and
 `signoff/ota.toml`, in the same run:
@@ -78,8 +91,8 @@ The drawn blocks are judged on their own by `signoff/trim.toml`, `signoff/res1.t
 | block | area | DRC | LVS | extracted wiring | own row | worst over corners |
 |---|---|---|---|---|---|---|
 | trim | 10501 um² | clean | match, 178 devices | 1073 fF | largest trim step, 5 samples (<= 8 fF) | 6.98 fF |
-| res1 | 45979 um² | clean | match, 40 devices | 885 fF | spread of DAC1 over storage, 5 samples (<= 1 %) | 0.30 % |
-| ota | 33139 um² | clean | match, 40 devices | 1405 fF | phase margin (>= 60 deg) | 87.3 deg |
+| res1 | 45979 um² | clean | match, 40 devices | 1142 fF | spread of DAC1 over storage, 5 samples (<= 1 %) | 0.41 % |
+| ota | 33139 um² | clean | match, 40 devices | 1404 fF | worst margin of the macro loops (>= 60 deg) | 75.7 deg |
 
 LVS counts the devices of the layout, with dummies and parallel fingers merged. The trim and OTA
 configurations each catch a planted fault by LVS: a trim unit moved from bit 5's plate line to bit 4's, and the
@@ -99,10 +112,10 @@ settling cycles. The estimate is 2·C_DAC·D with C_DAC measured in the same run
 
 | bench | x | corner | C_DAC | D | estimate | error (limit 10 fF) |
 |---|---|---|---|---|---|---|
-| `mod` | +250 fF | typ | 251.16 fF | +0.4990 | 250.68 fF | 0.68 fF |
-| `mod` | +250 fF | slow | 275.79 fF | +0.4510 | 248.74 fF | 1.26 fF |
-| `mod` | +250 fF | fast | 226.22 fF | +0.5510 | 249.27 fF | 0.73 fF |
-| `mod_span` | -350 fF | typ | 251.16 fF | -0.6990 | -351.14 fF | 1.14 fF |
+| `mod` | +250 fF | typ | 251.05 fF | +0.4971 | 249.60 fF | 0.40 fF |
+| `mod` | +250 fF | slow | 275.88 fF | +0.4548 | 250.94 fF | 0.94 fF |
+| `mod` | +250 fF | fast | 226.22 fF | +0.5529 | 250.15 fF | 0.15 fF |
+| `mod_span` | -350 fF | typ | 251.05 fF | -0.7048 | -353.88 fF | 3.88 fF |
 
 The raw D moves against C_DAC from slow to fast, as expected, while the estimate stays on the input.
 
@@ -111,9 +124,10 @@ array, converts at code zero with a seeded baseline imbalance near +-200 fF, app
 cancels that offset on those weights as pins and converts again. The specification's residual needs
 the code found by the search logic, which is not built, so the bench prints its residual as
 `nearest_residual_ff`. Its 18 conversions take about an hour on 8 cores at reltol = 1e-4, so it runs
-outside CI. It was run on this netlist, with the drawn core extracted, three samples at each corner
-(`make residual` on commit 9be091b, 54 minutes on 8 cores beside the crossings, ending `SIGNOFF PASS
-residual`), and every one of its conversions finished.
+outside CI. It was run with the drawn core extracted, three samples at each corner, on the netlist
+before the window gates of res1 and res2 and the CMFB share gates were widened (`make residual` on
+commit 9be091b, 54 minutes on 8 cores beside the crossings, ending `SIGNOFF PASS residual`), and
+every one of its conversions finished. It has not been rerun on this netlist.
 
 | corner | imbalance | offset at code zero | code | nearest-code residual (limit 8 fF) | worst plate |
 |---|---|---|---|---|---|
@@ -156,6 +170,7 @@ merged, which the macro now simulates. The typ runs of the three went one or two
 | extraction with merged fingers, CPU s a cycle | 425 | 4.66 | 5.45 | 4.08 |
 | extraction with merged fingers, accepted points a cycle | 425 | 736 | 866 | 653 |
 | CI's `mod` on the merged netlist, CPU s a cycle over 177 cycles (9be091b) | 425 | 5.21 | 6.07 | 4.64 |
+| CI's `mod` on this netlist, CPU s a cycle over 177 cycles (0a0693d, slower machine) | 425 | 8.20 | 8.74 | 6.95 |
 
 The merged netlist keeps all of Magic's wiring capacitance and costs about 4 % more than the
 schematic, where Magic's own would cost 1.8 times as much. The earlier figures below were measured
@@ -236,14 +251,16 @@ run of commit 5bd2ede, on the schematic before the core was drawn. All four fini
 four at 20 ns. They have not been rerun on the drawn core. On the netlist before the edge-rate capacitors, `mod` at
 slow had stopped at a CLK rising edge at 20 ns (`doc/failures.rst`).
 
-In the clean-clone run of `.ci/run` (commit 9be091b, 8 cores, empty HOME, beside a copy of the
-shared documents) the spec check of `signoff run signoff/ardiq.toml` took 1184 s and the whole of
-`.ci/run` 1198 s, 20.0 minutes, within the 30 minutes planned, and it ended `SIGNOFF OPEN`. The
-latest clean-clone run (commit 7efcf88, documents only since) took 1076 s. Its
-simulations and measurements each run on one thread. The ten whole-macro transients (the
-conversions and the four `rails` benches) took 6142 s of ngspice analysis time together, by the
-logs of that run. The other benches took about 21 minutes in the earlier run of commit 4280440,
-so the run used about 2.1 of the 3 CPU hours. The trim bench's 18 conversions of 177 cycles took
+In the clean-clone run of `.ci/run` (commit 0a0693d, 8 cores, empty HOME, beside a copy of the
+shared documents) the spec check of `signoff run signoff/ardiq.toml` took 1892 s and the whole of
+`.ci/run` 1909 s, 31.8 minutes, past the 30 minutes planned, and it ended `SIGNOFF OPEN`. Its
+simulations and measurements each run on one thread, and together they took 10444 s of ngspice
+analysis time by the logs of that run, about 2.9 of the 3 CPU hours, with the drawn blocks'
+configurations on top. The ten whole-macro transients took 9043 s of it and `settle` 634 s. That
+machine was slower than the one of the earlier runs: the 20-cycle run of `make cost` at typ took
+6.58 CPU s a cycle on the netlist of commit f0e2662 and 6.63 s on this one, side by side, against
+4.66 s when that netlist was first timed. The earlier clean-clone run of commit 9be091b took 20.0
+minutes, and its ten whole-macro transients 6142 s. The trim bench's 18 conversions of 177 cycles took
 70 minutes on 8 cores beside `make ceilings` and the crossings, on the schematic before the core
 was drawn, which is why it runs outside CI (`make residual`).
 
