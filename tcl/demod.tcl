@@ -11,25 +11,9 @@ namespace eval demod {
 }
 
 proc demod::read_parameters {path} {
-    variable number
     variable keys
 
-    set text [textfile::read_nonempty $path {parameter file}]
-
-    set parameters [dict create]
-    set lineNumber 0
-    foreach line [split [string trimright $text] \n] {
-        incr lineNumber
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![regexp $number [lindex $fields 1]]} {
-            error "$path line $lineNumber: expected a key and a number"
-        }
-        lassign $fields key value
-        if {[dict exists $parameters $key]} {
-            error "$path line $lineNumber: $key repeated"
-        }
-        dict set parameters $key [expr {double($value)}]
-    }
+    set parameters [textfile::read_numbers $path {parameter file}]
 
     foreach key $keys {
         if {![dict exists $parameters $key]} {

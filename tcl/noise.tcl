@@ -3,7 +3,6 @@ source [file join [file dirname [info script]] textfile.tcl]
 package require Tcl 8.6
 
 namespace eval noise {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable keys {temp_c vref white_nv fc_mhz cswitch_pf cs_pf cf_pf cl_pf}
 
     # fixed terms of the budget
@@ -16,28 +15,9 @@ namespace eval noise {
 
 # Reads the key and value lines that the ota bench writes.
 proc noise::read_terms {path} {
-    variable number
     variable keys
 
-    set text [textfile::read_nonempty $path {noise term file}]
-
-    set terms [dict create]
-    set lineNumber 0
-    foreach line [split [string trimright $text] \n] {
-        incr lineNumber
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![regexp $number [lindex $fields 1]]} {
-            error "$path line $lineNumber: expected a key and a number"
-        }
-        lassign $fields key value
-        if {$key ni $keys} {
-            error "$path line $lineNumber: unknown key $key"
-        }
-        if {[dict exists $terms $key]} {
-            error "$path line $lineNumber: $key repeated"
-        }
-        dict set terms $key [expr {double($value)}]
-    }
+    set terms [textfile::read_numbers $path {noise term file} $keys]
 
     foreach key $keys {
         if {![dict exists $terms $key]} {

@@ -3,38 +3,13 @@ source [file join [file dirname [info script]] textfile.tcl]
 package require Tcl 8.6
 
 namespace eval settle {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
     # only the first microsecond after each P2 edge is searched
     variable window 1e-6
 }
 
 # Reads settle.par: full_scale_v, vdd, rest_s, holds, and one "case NAME FILE" line per run.
 proc settle::read_parameters {path} {
-    variable number
-    set text [textfile::read_nonempty $path {parameter file}]
-
-    set parameters [dict create cases {}]
-    set lineNumber 0
-    foreach line [split [string trimright $text] \n] {
-        incr lineNumber
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] eq "case"} {
-            if {[llength $fields] != 3} {
-                error "$path line $lineNumber: expected case, a name and a file"
-            }
-            dict lappend parameters cases [lrange $fields 1 2]
-            continue
-        }
-        if {[llength $fields] != 2 || ![regexp $number [lindex $fields 1]]} {
-            error "$path line $lineNumber: expected a key and a number"
-        }
-        lassign $fields key value
-        if {[dict exists $parameters $key]} {
-            error "$path line $lineNumber: $key repeated"
-        }
-        dict set parameters $key [expr {double($value)}]
-    }
+    set parameters [textfile::read_numbers $path {parameter file} {} {case 2}]
 
     foreach key {full_scale_v vdd rest_s holds} {
         if {![dict exists $parameters $key]} {
@@ -44,7 +19,7 @@ proc settle::read_parameters {path} {
             error "$path: $key must be positive"
         }
     }
-    if {![llength [dict get $parameters cases]]} {
+    if {![llength [dict get $parameters case]]} {
         error "$path: no case"
     }
     return $parameters
@@ -156,7 +131,7 @@ proc settle::run {folder} {
     set holds [expr {int([dict get $parameters holds])}]
 
     set cases {}
-    foreach case [dict get $parameters cases] {
+    foreach case [dict get $parameters case] {
         lassign $case name file
         set rows [read_waves [file join $folder $file]]
         set results [held_edges $rows [dict get $parameters vdd] [dict get $parameters rest_s] $tolerance]

@@ -54,3 +54,41 @@ proc textfile::read_wrdata {path vectors} {
     }
     return $rows
 }
+
+# Reads a file of "key number" lines into a dict of doubles. A key may appear once, and where known
+# lists keys, only those. A line whose first word is a key of lists holds that many more words
+# instead of a number, and each such line is appended to the list under its word.
+proc textfile::read_numbers {path kind {known {}} {lists {}}} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set text [read_nonempty $path $kind]
+
+    set values [dict create]
+    dict for {word count} $lists {
+        dict set values $word {}
+    }
+    set lineNumber 0
+    foreach line [split [string trimright $text] \n] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        set word [lindex $fields 0]
+        if {[dict exists $lists $word]} {
+            if {[llength $fields] != [dict get $lists $word] + 1} {
+                error "$path line $lineNumber: expected $word and [dict get $lists $word] words"
+            }
+            dict lappend values $word [lrange $fields 1 end]
+            continue
+        }
+        if {[llength $fields] != 2 || ![regexp $number [lindex $fields 1]]} {
+            error "$path line $lineNumber: expected a key and a number"
+        }
+        lassign $fields key value
+        if {[llength $known] && $key ni $known} {
+            error "$path line $lineNumber: unknown key $key"
+        }
+        if {[dict exists $values $key]} {
+            error "$path line $lineNumber: $key repeated"
+        }
+        dict set values $key [expr {double($value)}]
+    }
+    return $values
+}
