@@ -345,13 +345,12 @@ end
 * noise bandwidth of the OTA term
 echo "pm_deg = $pm_worst"
 echo "fc_mhz = $fc_first"
-set fcm = $fc_first
 
 * terms of the noise estimate, read by benches/noise_est.tcl
 echo "temp_c $temp" > noise.par
 echo "vref $&vref_v" >> noise.par
 echo "white_nv $white" >> noise.par
-echo "fc_mhz $fcm" >> noise.par
+echo "fc_mhz $fc_first" >> noise.par
 echo "cswitch_pf $cswitch" >> noise.par
 echo "cs_pf $cs" >> noise.par
 echo "cf_pf $cf" >> noise.par
